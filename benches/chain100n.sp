@@ -1,0 +1,62 @@
+chain100n: whole circuit, 100 nA range at x2 and x16, gain against equation (1)
+* One macro (transistors, the sequencer in d_cosim) with the Randles bench cell; 100 kHz clock
+* from a 50 ohm source with 2 ns edges; RANGE = 1. R4 (the taps reconnect only after the
+* auto-zero) and R7 (x16 only on the low ranges) are exercised here.
+* x2 (GAIN 0): Iw = +80 nA, -80 nA from 37.5 us: DVALID falls 1 (+) and 3 (-).
+* GAIN 3 (x16) from 57.5 us: the sequencer discards the next three samples; Iw = +10 nA, then
+* -10 nA from 97.5 us: DVALID falls 4 (+) and 6 (-).
+.param ecell = 0
+.include benches/inc/macro.inc
+.include benches/inc/cell.inc
+.include benches/inc/levels.inc
+VDD VDD 0 {vdd}
+VCK ck_s 0 PULSE(0 {vdd} 5u 2n 2n 4998n 10u)
+RCK ck_s CLK 50
+VRST RST_N 0 PWL(0 0 2u 0 2.002u {vdd})
+VR1 RANGE1 0 0
+VR0 RANGE0 0 {vdd}
+VG1 GAIN1 0 PWL(0 0 57.5u 0 57.502u {vdd})
+VG0 GAIN0 0 PWL(0 0 57.5u 0 57.502u {vdd})
+VTS TEST 0 0
+VIJ INJ 0 0
+XCELL CE RE WE IF randles
+IW WE IF PWL(0 80n 37.5u 80n 37.55u -80n 57.5u -80n 57.55u 10n 97.5u 10n 97.55u -10n)
+XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
++ DVALID OVRF VDD 0 fathomreadout
+.save v(VDD) v(VOUTP) v(VOUTN) v(DVALID) v(WE) v(xdut.xro.outp) i(VCU)
+.control
+tran 5n 120.5u
+let vsup = vecmax(v(VDD))
+let h = vsup/2
+meas tran icu avg i(VCU) from=300n to=1000n
+meas tran v1 find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=1
+meas tran v3 find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=3
+meas tran v4 find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=4
+meas tran v6 find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=6
+meas tran t6 when v(DVALID)=$&h fall=6
+if (icu < 0 & t6 > 110u)
+  let cu = -icu/1e6
+  let c4 = 4*cu
+  let c2 = 2*cu
+  let c16 = 16*cu
+  echo "fs_x2 = 100000"
+  echo "cint_x2 = $&c4"
+  echo "cin_x2 = $&c2"
+  echo "cf_x2 = $&cu"
+  echo "i_hi_x2 = 8e-08"
+  echo "i_lo_x2 = -8e-08"
+  echo "v_hi_x2 = $&v1"
+  echo "v_lo_x2 = $&v3"
+  echo "fs_x16 = 100000"
+  echo "cint_x16 = $&c4"
+  echo "cin_x16 = $&c16"
+  echo "cf_x16 = $&cu"
+  echo "i_hi_x16 = 1e-08"
+  echo "i_lo_x16 = -1e-08"
+  echo "v_hi_x16 = $&v4"
+  echo "v_lo_x16 = $&v6"
+else
+  echo "chain100n: a sample was not found"
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+* fathomreadout bench levels and the capacitance replica (architecture.md, docs/blocks.md)
+* VREFL 0.40 V, VREFH 0.90 V and VSET = VREFL + ecell, each through 100 ohm (counted as
+* noisy); IBIAS 2 uA into the pin. The deck sets .param ecell.
+VVREFL vrefl_s 0 0.40
+RVREFL vrefl_s VREFL 100
+VVREFH vrefh_s 0 0.90
+RVREFH vrefh_s VREFH 100
+VVSET vset_s 0 {0.40 + ecell}
+RVSET vset_s VSET 100
+IIBIAS 0 IBIAS 2u
+* replica of the blocks' 1 pF MIM unit (22.2 x 22.2 um), driven by a 1 V/us ramp from
+* 100 ns to 1.1 us: its current gives the corner's unit capacitance, from which the deck
+* states Cint, Cin, Cf and Ctest (every capacitor of the chain is made of this unit)
+XCU cu_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+VCU cu_s 0 PWL(0 0 100n 0 1.1u 1)
+RCU cu_s cu_n 10
+* the ADC that reads VOUTP/VOUTN: 2 pF sampling input on each side
+CADCP VOUTP 0 2p
+CADCN VOUTN 0 2p

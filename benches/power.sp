@@ -1,0 +1,36 @@
+power: supply power at 1.8 V, typical, on the 10 uA range at full scale
+* One macro (transistors, the sequencer in d_cosim) with the Randles cell; 800 kHz, RANGE 0,
+* Iw = +10 uA (the control amplifier sources it from VDD through CE). The figure is the mean
+* of VDD's current over three whole periods after the third rising edge, times the supply,
+* from a transient; the bench sources VREFL, VREFH, VSET and IBIAS are not counted.
+.param ecell = 0
+.include benches/inc/macro.inc
+.include benches/inc/cell.inc
+.include benches/inc/levels.inc
+VDD VDD 0 {vdd}
+VCK ck_s 0 PULSE(0 {vdd} 1.5u 2n 2n 623n 1250n)
+RCK ck_s CLK 50
+VRST RST_N 0 PWL(0 0 1u 0 1.002u {vdd})
+VR1 RANGE1 0 0
+VR0 RANGE0 0 0
+VG1 GAIN1 0 0
+VG0 GAIN0 0 0
+VTS TEST 0 0
+VIJ INJ 0 0
+XCELL CE RE WE IF randles
+IW WE IF 10u
+XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
++ DVALID OVRF VDD 0 fathomreadout
+.save v(VDD) i(VDD)
+.control
+tran 2n 9.1u
+meas tran iavg avg i(VDD) from=5.25u to=9.0u
+meas tran vavg avg v(VDD) from=5.25u to=9.0u
+if (iavg < 0)
+  let p = -iavg*vavg*1e3
+  echo "power_mw = $&p"
+else
+  echo "power: no supply current was measured"
+end
+.endc
+.end

@@ -1,0 +1,130 @@
+* int_banks: the ping-pong integration capacitors of fathomreadout's integrator, with range select,
+* reset, Kelvin taps and the 1 nA band-limit load.
+* Per bank X: C4 (4 x 1 pF MIM units) TX-BX always; C46 (46 x 1 pF units) TX-DX, DX to BX on R10U
+* (50 pF), else DX to VCMR (4 pF). BX-OUTP on ONX (carries Iw); reset TX-VREFR and BX-VCMR on RSTX;
+* Kelvin taps BX-TP and TX-TN on TAPX (only the PGA's sampling charge flows in them, R3).
+* Band-limit load: about 80 pF of NMOS-lvt capacitors on each of OUTP and OUTN through a switch on R1N,
+* parked at VCMR when R1N is low (no charge dumped when the range changes).
+* Switches on the OUTP-level nodes (0.40 to 0.90 V) are transmission gates of lvt devices: at ss_cold
+* and 1.62 V a regular PMOS is off at 0.9 V (measured 3.3 kOhm for a 50/100 um gate).
+
+.subckt int_banks OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB R10U R1N VDD VSS
+xa TA OUTP TP TN VCMR VREFR ONA RSTA TAPA R10U R10UB VDD VSS int_banks_bank  ; bank A
+xb TB OUTP TP TN VCMR VREFR ONB RSTB TAPB R10U R10UB VDD VSS int_banks_bank  ; bank B
+xi10 R10U R10UB VDD VSS int_banks_inv  ; local complement of R10U
+xi1n R1N R1NB VDD VSS int_banks_inv  ; local complement of R1N
+xlp OUTP R1N R1NB VCMR VDD VSS int_banks_load  ; band-limit load on OUTP
+xln OUTN R1N R1NB VCMR VDD VSS int_banks_load  ; band-limit load on OUTN
+CwTA TA VSS 100f  ; estimated wire load (bank A top to the core)
+CwTB TB VSS 100f  ; estimated wire load (bank B top to the core)
+CwOUTP OUTP VSS 100f  ; estimated wire load
+CwTP TP VSS 50f  ; estimated wire load
+CwTN TN VSS 50f  ; estimated wire load
+.ends int_banks
+
+.subckt int_banks_bank TX OUTP TP TN VCMR VREFR ON RST TAP R10U R10UB VDD VSS
+xion ON ONB VDD VSS int_banks_inv  ; local complements
+xirs RST RSTB VDD VSS int_banks_inv
+xitp TAP TAPB VDD VSS int_banks_inv
+c4_0 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
+c4_1 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
+c4_2 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
+c4_3 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
+c46_0 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_1 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_2 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_3 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_4 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_5 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_6 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_7 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_8 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_9 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_10 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_11 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_12 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_13 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_14 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_15 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_16 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_17 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_18 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_19 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_20 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_21 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_22 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_23 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_24 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_25 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_26 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_27 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_28 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_29 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_30 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_31 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_32 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_33 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_34 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_35 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_36 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_37 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_38 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_39 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_40 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_41 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_42 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_43 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_44 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+c46_45 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+* C46 select: carries 92 % of Iw on the 10 uA range; its drop sits inside the Kelvin sample
+* (3.4 %/kOhm): lvt 60/120 keeps it near 50 Ohm over 0.4 to 0.9 V at ss_cold
+xsel DX BX R10U R10UB VDD VSS int_banks_tgl wn=60 wp=120
+xpark DX VCMR R10UB R10U VDD VSS int_banks_tg wn=2 wp=4  ; low ranges: C46 bottom held at VCMR
+* bank to OUTP: carries Iw, outside the Kelvin sample; 20/40 lvt about 100 Ohm (50 pF settles in ns)
+xon BX OUTP ON ONB VDD VSS int_banks_tgl wn=20 wp=40
+* reset: returns up to 12.5 pC; (100 + 150) Ohm x 50 pF = 12 ns, settled in a few hundred ns
+xmrt TX RST VREFR VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; top reset to VREFR (about 0.40 V: NMOS; off at Vgs = -0.4 V, sits on INN)
+xrb BX VCMR RST RSTB VDD VSS int_banks_tgl wn=10 wp=20  ; bottom reset to VCMR (bottom at 0.4 to 0.9 V)
+* Kelvin taps: only the PGA's sampling charge (Cin up to 16 pF) in half a period
+xtp BX TP TAP TAPB VDD VSS int_banks_tgl wn=2 wp=4  ; P tap on the bottom plate
+xmtn TX TAP TN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; N tap on the top plate (about 0.40 V: NMOS)
+CwBX BX VSS 100f  ; estimated wire load (bottom plate routing)
+.ends int_banks_bank
+
+* band-limit load: 14 x nfet_01v8_lvt 40/20 as capacitors (gate on VDD, channel on the node,
+* inverted for node levels up to 0.9 V at 1.62 V): about 5.8 pF each, 81 pF in all
+.subckt int_banks_load OUT EN ENB VCMR VDD VSS
+xsw OUT L EN ENB VDD VSS int_banks_tgl wn=10 wp=20  ; about 300 Ohm: zero of the load far above the 1 nA loop
+xpk L VCMR ENB EN VDD VSS int_banks_tg wn=1 wp=2  ; parked at VCMR when off
+xmc0 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc1 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc2 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc3 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc4 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc5 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc6 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc7 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc8 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc9 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc10 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc11 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc12 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+xmc13 L VDD L VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; MOS capacitor, about 5.8 pF
+.ends int_banks_load
+
+* transmission gate, regular devices (levels near 0.65 V)
+.subckt int_banks_tg A B EN ENB VDD VSS wn=1 wp=2
+xmn A EN B VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  ; NMOS half
+xmp A ENB B VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  ; PMOS half
+.ends int_banks_tg
+
+* transmission gate, lvt devices (levels 0.4 to 0.9 V at 1.62 V; pfet_01v8_lvt needs L >= 0.35)
+.subckt int_banks_tgl A B EN ENB VDD VSS wn=1 wp=2
+xmn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  ; NMOS half
+xmp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  ; PMOS half
+.ends int_banks_tgl
+
+.subckt int_banks_inv A Y VDD VSS
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; local inverter
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; local inverter
+.ends int_banks_inv

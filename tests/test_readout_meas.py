@@ -1,0 +1,231 @@
+"""Tests of tools/readout_meas.py: known answers, both orders of a worst, broken inputs."""
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import readout_meas as rm  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+# ------------------------------------------------------------------ equation (1)
+
+def test_ideal_gain_10u_range():
+    # 800 kHz, 50 pF, x2: 1.25 us / 50 pF * 2 = 50 kV/A, so 10 uA gives 0.5 V
+    g = rm.ideal_gain(800e3, 50e-12, 2e-12, 1e-12)
+    assert g == pytest.approx(50e3, rel=1e-12)
+    assert 10e-6 * g == pytest.approx(0.5, rel=1e-12)
+
+
+def test_ideal_gain_rejects_nonpositive():
+    with pytest.raises(rm.MeasError):
+        rm.ideal_gain(0, 50e-12, 2e-12, 1e-12)
+    with pytest.raises(rm.MeasError):
+        rm.ideal_gain(800e3, -50e-12, 2e-12, 1e-12)
+
+
+def test_gain_error_exact_is_zero():
+    g = 50e3
+    assert rm.gain_error_pct(0.25, -0.25, 5e-6, -5e-6, g) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_error_catches_factor_two_both_ways():
+    g = 50e3
+    assert rm.gain_error_pct(0.5, -0.5, 5e-6, -5e-6, g) == pytest.approx(100.0)
+    assert rm.gain_error_pct(0.125, -0.125, 5e-6, -5e-6, g) == pytest.approx(-50.0)
+
+
+def test_gain_error_catches_swapped_sign():
+    g = 50e3
+    # the outputs swapped: the gain is -g, an error of -200 %
+    assert rm.gain_error_pct(-0.25, 0.25, 5e-6, -5e-6, g) == pytest.approx(-200.0)
+
+
+def test_gain_error_small_known():
+    g = 50e3
+    # 1 % high
+    assert rm.gain_error_pct(0.2525, -0.2525, 5e-6, -5e-6, g) == pytest.approx(1.0)
+
+
+def test_gain_error_equal_currents_fail():
+    with pytest.raises(rm.MeasError):
+        rm.gain_error_pct(0.1, 0.0, 1e-6, 1e-6, 1e3)
+
+
+# ------------------------------------------------------------------ worst of several
+
+def test_worst_signed_both_orders():
+    assert rm.worst_signed([1.0, -3.0, 2.0]) == -3.0
+    assert rm.worst_signed([2.0, -3.0, 1.0]) == -3.0
+    assert rm.worst_signed([-1.0, 2.5]) == 2.5
+    assert rm.worst_signed([2.5, -1.0]) == 2.5
+
+
+def test_worst_signed_empty_fails():
+    with pytest.raises(rm.MeasError):
+        rm.worst_signed([])
+
+
+# ------------------------------------------------------------------ test mode
+
+def test_test_gain_equal_is_zero_and_factor_two():
+    itest = 1e-12 * 0.5 * 100e3          # 50 nA
+    g = 1.0e7
+    v_off, v_on = 0.001, 0.001 + g * itest
+    assert rm.test_gain_error_pct(v_on, v_off, itest, 0.5, 0.0, 50e-9, 0.0) == pytest.approx(0.0)
+    assert rm.test_gain_error_pct(v_on, v_off, itest / 2, 0.5, 0.0, 50e-9, 0.0) == pytest.approx(100.0)
+    # injector packet of the wrong sign
+    assert rm.test_gain_error_pct(v_off, v_on, itest, 0.5, 0.0, 50e-9, 0.0) == pytest.approx(-200.0)
+
+
+def test_test_gain_rejects_zero_itest():
+    with pytest.raises(rm.MeasError):
+        rm.test_gain_error_pct(0.1, 0.0, 0.0, 0.5, 0.0, 1e-9, 0.0)
+
+
+# ------------------------------------------------------------------ leakage
+
+def test_input_current_sign_and_size():
+    g = rm.ideal_gain(1e3, 4e-12, 2e-12, 1e-12)      # 5e8 V/A
+    assert rm.input_current(5e-3, g) == pytest.approx(10e-12)
+    assert rm.input_current(-5e-3, g) == pytest.approx(-10e-12)
+
+
+# ------------------------------------------------------------------ CDS noise
+
+def test_cds_white_noise_known_answer():
+    # white PSD S up to fmax = N/T: integral of S * 4 sin^2(pi f T) df = 2 S fmax exactly
+    T = 1e-3
+    S = 1e-12
+    fmax = 200 / T
+    n = 200001
+    freq = [fmax * k / (n - 1) for k in range(n)]
+    psd = [S] * n
+    c = 4e-12
+    q = rm.cds_charge_rms(freq, psd, c, T)
+    assert q == pytest.approx(c * math.sqrt(2 * S * fmax), rel=1e-3)
+
+
+def test_cds_rejects_dc_and_catches_factor_two_in_period():
+    # a narrow line at f = 1/(2T) sees the full weight 4; at f = 1/T it sees none
+    T = 1e-3
+    f0 = 1 / (2 * T)
+    freq = [f0 - 1, f0, f0 + 1]
+    psd = [1e-12, 1e-12, 1e-12]
+    q_peak = rm.cds_charge_rms(freq, psd, 1.0, T)
+    q_null = rm.cds_charge_rms([1 / T - 1, 1 / T, 1 / T + 1], psd, 1.0, T)
+    assert q_peak == pytest.approx(math.sqrt(4e-12 * 2), rel=1e-3)
+    assert q_null < 0.01 * q_peak
+
+
+def test_cds_rejects_garbled_spectrum():
+    with pytest.raises(rm.MeasError):
+        rm.cds_charge_rms([1.0], [1.0], 1.0, 1.0)
+    with pytest.raises(rm.MeasError):
+        rm.cds_charge_rms([2.0, 1.0], [1.0, 1.0], 1.0, 1.0)
+    with pytest.raises(rm.MeasError):
+        rm.cds_charge_rms([1.0, 2.0], [1.0, float("nan")], 1.0, 1.0)
+
+
+def test_rss():
+    assert rm.rss(3.0, 4.0) == pytest.approx(5.0)
+
+
+# ------------------------------------------------------------------ logs and benches
+
+def test_read_and_need(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nv_hi_10u = 0.25\nnoise line without equals\nv_lo_10u=-0.25\n"
+                   "bad = abc\nnan_one = nan\n")
+    v = rm.read_values(str(log))
+    assert rm.need(v, "v_hi_10u", "v_lo_10u") == [0.25, -0.25]
+    with pytest.raises(rm.MeasError):
+        rm.need(v, "missing")
+    with pytest.raises(rm.MeasError):
+        rm.need(v, "bad")
+    with pytest.raises(rm.MeasError):
+        rm.need(v, "nan_one")
+
+
+def test_missing_log_fails():
+    with pytest.raises(rm.MeasError):
+        rm.read_values("/nonexistent/run.log")
+
+
+def test_chain10u_case_known_answer():
+    # tests/cases/chain10u_ideal.log: a 10 uA range run with an exact equation-(1) gain
+    v = rm.read_values(os.path.join(CASES, "chain10u_ideal.log"))
+    (name, err), = rm.bench_chain10u(v)
+    assert name == "gain_err_pct"
+    assert err == pytest.approx(0.0, abs=1e-6)
+
+
+def test_chain3_worst_both_orders():
+    base = {}
+    for tag, fs, cint in (("10u", 800e3, 50e-12), ("100n", 100e3, 4e-12), ("1n", 1e3, 4e-12)):
+        g = rm.ideal_gain(fs, cint, 2e-12, 1e-12)
+        base.update({f"fs_{tag}": fs, f"cint_{tag}": cint, f"cin_{tag}": 2e-12, f"cf_{tag}": 1e-12,
+                     f"i_hi_{tag}": 1e-9, f"i_lo_{tag}": -1e-9,
+                     f"v_hi_{tag}": g * 1e-9, f"v_lo_{tag}": -g * 1e-9})
+    a = dict(base)
+    a["v_hi_100n"] = rm.ideal_gain(100e3, 4e-12, 2e-12, 1e-12) * 1e-9 * 1.04
+    a["v_lo_1n"] = -rm.ideal_gain(1e3, 4e-12, 2e-12, 1e-12) * 1e-9 * 0.99   # -0.5 %
+    figs = dict(rm.bench_chain3({k: str(v) for k, v in a.items()}))
+    assert figs["err_100n_pct"] == pytest.approx(2.0)
+    assert figs["worst_err_pct"] == pytest.approx(2.0)
+    b = dict(base)
+    b["v_hi_10u"] = rm.ideal_gain(800e3, 50e-12, 2e-12, 1e-12) * 1e-9 * 0.96    # -2 %
+    b["v_hi_1n"] = rm.ideal_gain(1e3, 4e-12, 2e-12, 1e-12) * 1e-9 * 1.02       # +1 %
+    figs = dict(rm.bench_chain3({k: str(v) for k, v in b.items()}))
+    assert figs["worst_err_pct"] == pytest.approx(-2.0)
+
+
+def test_pstat_worst_sample_both_orders():
+    v = {"n_err": "3", "err_1": "0.002", "err_2": "-0.004", "err_3": "0.001"}
+    assert dict(rm.bench_pstat(v))["re_we_err_mv"] == pytest.approx(-4.0)
+    v = {"n_err": "3", "err_1": "-0.001", "err_2": "0.004", "err_3": "-0.002"}
+    assert dict(rm.bench_pstat(v))["re_we_err_mv"] == pytest.approx(4.0)
+    with pytest.raises(rm.MeasError):
+        rm.bench_pstat({"n_err": "2", "err_1": "0.001"})
+
+
+def test_leak_prints_magnitude():
+    g = rm.ideal_gain(1e3, 4e-12, 2e-12, 1e-12)
+    v = {"fs_1n": "1e3", "cint_1n": "4e-12", "cin_1n": "2e-12", "cf_1n": "1e-12",
+         "v_open": str(-g * 7e-12)}
+    figs = dict(rm.bench_leak(v))
+    assert figs["leak_pa"] == pytest.approx(7.0)
+    assert figs["leak_signed_pa"] == pytest.approx(-7.0)
+
+
+def test_cli_fails_on_garbled_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((open(os.path.join(CASES, "chain10u_ideal.log")).read()
+                    .replace("v_lo_10u = ", "v_lo_10u = x")))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "readout_meas.py"),
+                        "chain10u", str(log)], capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "gain_err_pct" not in r.stdout
+
+
+def test_cli_prints_figure(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "readout_meas.py"),
+                        "chain10u", os.path.join(CASES, "chain10u_ideal.log")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0
+    assert r.stdout.strip().startswith("gain_err_pct = ")
+
+
+def test_cli_without_log_fails():
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "readout_meas.py"),
+                        "chain10u"], capture_output=True, text=True, env=env)
+    assert r.returncode == 1

@@ -1,0 +1,61 @@
+# fathomreadout: blocks, ports and switch timing
+
+One block a file in `cells/`, one `.subckt` named as the file (local helper subcircuits, such as
+a transmission gate, may sit in the same file under the block's name as prefix,
+`int_banks_tg`). Every block runs from VDD/VSS (1.62 to 1.98 V), on sky130 1.8 V devices
+(`sky130_fd_pr__nfet_01v8`, `__pfet_01v8`, `__pfet_01v8_lvt`, `__nfet_01v8_lvt`), MIM
+capacitors `sky130_fd_pr__cap_mim_m3_1` and poly resistors `sky130_fd_pr__res_high_po_*`.
+Every MOS carries ad/as/pd/ps. Estimated wire loads are plain capacitors named `Cw*` with the
+comment "estimated wire load"; they go once the block is drawn.
+
+## Conventions
+
+- **Control inputs** are single-rail logic levels, active high, 0 / VDD, with real edges. A block
+  makes the complements it needs with its own local inverters.
+- **Bias currents** `IB` are 2 uA flowing *into* the block, sourced by the bias block's PMOS
+  mirror; the block sinks them in its own diode-connected NMOS and derives every bias it needs.
+- **Levels (bench, typical)**: VREFL 0.40 V (the working-electrode potential, quiet pin net),
+  VREFH 0.90 V, VCM 0.65 V (midpoint of VREFL and VREFH), VSET = VREFL + E.
+- **Sign**: Iw is the current flowing *out of* the WE pin into the cell. Vout = V(VOUTP) -
+  V(VOUTN) = Iw * Tint / Cint * Cin / Cf (equation (1)). The injector's packet is a positive Iw.
+
+## Ports
+
+| cell | ports (in order) | notes |
+|---|---|---|
+| bias | `IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS` | IBIAS: the bench sources 2 uA into the pin. TEST high: master current from a poly resistor off VREFH. VCM: poly divider VREFL..VREFH, MIM-decoupled, feeds CMFBs and the buffers only. VCMR, VREFR: class-AB buffers of VCM and VREFL (about 35 uA each) that carry the bank reset charge (R1). IB_*: 2 uA each, sourced out |
+| int_core | `INP INN OUTP OUTN TA TB TI VCM IB ONA ONB ITN CMA CMB VDD VSS` | FD folded-cascode OTA, PMOS inputs about 1000 um2 each, SC-CMFB on CMA/CMB; switches on INN: TA-INN (ONA), TB-INN (ONB), TI-INN (ITN) |
+| int_banks | `OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB R10U R1N VDD VSS` | per bank X: C4 (4 pF) TX-BX always, C46 (46 pF) TX to a bottom node switched to BX (R10U) or to VCMR (else); BX-OUTP (ONX); reset TX-VREFR and BX-VCMR (RSTX); Kelvin taps BX-TP and TX-TN (TAPX); band-limit load on OUTP and OUTN (R1N) |
+| injector | `TI VREFR VREFH VREFL IR IBH IBL VDD VSS` | Ctest 1 pF MIM from TI to the bottom node; TI-VREFR (IR), bottom-VREFH (IBH), bottom-VREFL (IBL) |
+| pga_ota | `INP INN OUTP OUTN VCM IB CMA CMB VDD VSS` | FD folded cascode, same topology as the integrator OTA, SC-CMFB |
+| pga_sc | `TP TN XP XN OUTP OUTN VCMR VREFR AZ REF GB1 GB2 GB3 VDD VSS` | XP/XN: the PGA OTA's inputs INP/INN; OUTP/OUTN: its outputs. P side: Cin from TP to XP, Cf from OUTN to XP; N side: Cin from TN to XN, Cf from OUTP to XN. Cu = 1 pF, Cf = Cu. Cin = 2 Cu fixed + 2 Cu (GB1) + 4 Cu (GB2) + 8 Cu (GB3): x2, x4, x8, x16. AZ: XP-OUTN and XN-OUTP shorted (auto-zero). REF: TP to VCMR, TN to VREFR (phi2). An unselected Cin section keeps its bottom plate on its reference in both phases and its top plate leaves XP/XN for VCMR (otherwise its 14 pF would stay on the summing node and cut the feedback factor at x2 from about 0.29 to 1/17) |
+| ctrl_amp | `VSET REB INN VREFL CE IB EN R1N VDD VSS` | two-stage Miller, differential-difference input, PMOS-lvt pairs about 1000 um2 each: pair 1 (VSET +, REB -), pair 2 (INN +, VREFL -), so that each pair works near zero differential input at any E; CE = A * ((VSET - REB) + (INN - VREFL)). EN low: off, CE high-Z. R1N high: switched Miller cap band-limits the loop to about 1 kHz |
+| re_buf | `RE OUT IB EN VDD VSS` | unity buffer, PMOS-lvt input pair about 1000 um2; EN low: off |
+| phasegen | `CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L ONA ONB RSTA RSTB TAPA TAPB AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN VDD VSS` | transistor gates and delay chains; makes every sub-edge order below from CLK and the sequencer's levels (`*_L`) |
+| readout (top) | `WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK ONA_L ... TEST_L VDD VSS` | wires the cells; not a listed cell; .included by the decks |
+
+## Switch timing (per period T; CLK from the bench, about 50 % duty)
+
+The CMFB phases: CMA while CLK is high (inside phi2), CMB while CLK is low (inside phi1),
+never overlapping.
+
+CLK rising, in this order (nominal delays after the edge, typical corner):
+
+1. AZ off: the PGA's top plates open, the sample (about 0.3 ns)
+2. TAPx off the outgoing bank (about 0.5 ns)
+3. RSTy off: the incoming bank leaves reset (about 1.5 ns)
+4. ONx off: the outgoing bank leaves INN and OUTP (break, about 2.5 ns)
+5. ONy on: the incoming bank joins (make, about 4.5 ns); t_gap = (5) - (1), 2 to 4 ns
+6. injector fires, when INJ: IR off, ITN on, then IBH off, IBL on (about 5 to 6.5 ns)
+7. REF on: the PGA amplifies (phi2, about 7 ns); RSTx on for the outgoing bank (about 6.5 ns)
+
+CLK falling: the PGA output is valid while CLK is high; the user samples it at CLK's falling
+edge, and phi2 is held for 20 ns after that edge (hold time). Then:
+
+1. injector top off INN (ITN off), bottom to VREFH (IBL off, IBH on), top to VREFR (IR on)
+2. REF off (20 ns after the edge)
+3. AZ on (21 ns)
+4. TAPy on the online bank (60 ns), after AZ has settled for at least 5 time constants (R4)
+
+RST_N low (PARK): bank A online with its reset switches closed as well, so INN is held at VREFR
+and WE stays under control; bank B in reset.

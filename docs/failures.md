@@ -1,0 +1,40 @@
+# fathomreadout: design failures met, with cause and fix
+
+Each entry: what failed, where it was seen (bench and corner, schematic), the cause, the fix.
+
+## Logic and phase generation
+
+- **Phase generator: no break-before-make at the bank swap.** phasegen bench, tt, first cut:
+  the incoming bank's switch rose 1.1 ns after the sample, before the break window opened.
+  Cause: the sequencer's bank levels arrive about 0.6 ns after CLK's edge, while the break
+  window (c3 to c4 of the unit chain) opened only about 2.4 ns after it, so the level change,
+  not the window, swapped the banks, both at once. Fix: the levels are delayed four units
+  (to about c4) and the window spans c3 to c6, so a level change anywhere within about two
+  units of c0 lands inside the window; the bench also checks that ONA and ONB are never high
+  together.
+- **Phase generator: hold time 78 ns instead of 20 ns.** phasegen bench, tt: the slow delay
+  stages (L = 2 um into 130 fF) took about 19 ns each. Fix: 33 fF loads and three stages for
+  cs20 (21 ns measured), eight for ct60.
+- **Sequencer bench: outputs unknown throughout.** tb_sequencer, Icarus: RST_N started at 0
+  with no edge, so the asynchronous reset (`negedge rst_n`) never fired. Cause in the bench,
+  not the RTL; fix: the bench drives RST_N from unknown to low at 1 ns. The reset test
+  (tb_reset) drives every input unknown through reset for the same reason.
+- **Two co-simulated sequencers in one ngspice run.** Icarus refuses a second instance ("This
+  VVP simulation has already run and can not be reused"); a Verilator build (vlnggen) of the
+  same RTL crashed ngspice with two instances. Fix: one sequencer per deck; the test-mode
+  benches run a second analog copy from the same sequencer's period levels, with its TEST and
+  INJ levels held low by the bench (the benches say so).
+
+## Analog blocks (first cut)
+
+- **PMOS bias devices without headroom.** bias, ctrl_amp, re_buf benches, tt: pfet_01v8
+  needed 1.1 to 1.2 V of Vsg at microamps, leaving no headroom at 1.62 V. Fix: every PMOS of
+  those blocks is pfet_01v8_lvt.
+- **Class-AB reference buffer rang.** bias_tb, tt: first cut had 19 deg of margin at 4.8 MHz
+  and 8 % error 600 ns after the reset-charge step. Cause: 0.6 pF compensation and narrow
+  output devices against 1 kOhm and 66 pF of load. Fix: wider weak-inversion output devices
+  and 2.5 pF compensation (49 deg); the step error is still about 0.9 % against a 0.1 %
+  target (open, see signoff/pending).
+- **Bench variable lost across operating points.** bias_tb: each `op` opens a new plot, so a
+  running worst held in a vector vanished. Fix: the value crosses plots through `set` and the
+  `const` plot.
