@@ -12,7 +12,9 @@ chain100n: whole circuit, 100 nA range at x2 and x16, gain against equation (1)
 VDD VDD 0 {vdd}
 VCK ck_s 0 PULSE(0 {vdd} 5u 2n 2n 4998n 10u)
 RCK ck_s CLK 50
-VRST RST_N 0 PWL(0 0 2u 0 2.002u {vdd})
+* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
+* takes effect on that edge), then is released.
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 2u 0 2.002u {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 {vdd}
 VG1 GAIN1 0 PWL(0 0 57.5u 0 57.502u {vdd})

@@ -14,7 +14,9 @@ chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
 VDD VDD 0 {vdd}
 VCK ck_s 0 PULSE(0 {vdd} 1.5u 2n 2n 623n 1250n)
 RCK ck_s CLK 50
-VRST RST_N 0 PWL(0 0 1u 0 1.002u {vdd})
+* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
+* takes effect on that edge), then is released.
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 1u 0 1.002u {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 0
 VG1 GAIN1 0 0

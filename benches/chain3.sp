@@ -16,7 +16,9 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 .include benches/inc/chain3_clk.inc
 VDD VDD 0 {vdd}
 RCK CK_s CLK 50
-VRST RST_N 0 PWL(0 0 1u 0 1.002u {vdd})
+* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
+* takes effect on that edge), then is released.
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 1u 0 1.002u {vdd})
 * RANGE: 0 until 8.6 us, 1 until 67.5 us, then 2
 VR1 RANGE1 0 PWL(0 0 67.5u 0 67.502u {vdd})
 VR0 RANGE0 0 PWL(0 0 8.6u 0 8.602u {vdd} 67.5u {vdd} 67.502u 0)

@@ -12,7 +12,9 @@ leak: working-electrode leakage, WE open, 1 nA range
 VDD VDD 0 {vdd}
 VCK ck_s 0 PULSE(0 {vdd} 0.5m 2n 2n 499.998u 1m)
 RCK ck_s CLK 50
-VRST RST_N 0 PWL(0 0 0.3m 0 0.300002m {vdd})
+* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
+* takes effect on that edge), then is released.
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 0.3m 0 0.300002m {vdd})
 VR1 RANGE1 0 {vdd}
 VR0 RANGE0 0 0
 VG1 GAIN1 0 0

@@ -20,7 +20,9 @@ test100n: test-mode gain against external-current gain, 100 nA range
 VDD VDD 0 {vdd}
 VCK ck_s 0 PULSE(0 {vdd} 5e-06 2n 2n 4.998e-06 1e-05)
 RCK ck_s CLK 50
-VRST RST_N 0 PWL(0 0 2e-06 0 2.002e-06 {vdd})
+* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
+* takes effect on that edge), then is released.
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 2e-06 0 2.002e-06 {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 {vdd}
 VG1 GAIN1 0 0

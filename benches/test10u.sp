@@ -20,7 +20,9 @@ test10u: test-mode gain against external-current gain, 10 uA range
 VDD VDD 0 {vdd}
 VCK ck_s 0 PULSE(0 {vdd} 1.5e-06 2n 2n 6.23e-07 1.25e-06)
 RCK ck_s CLK 50
-VRST RST_N 0 PWL(0 0 1e-06 0 1.002e-06 {vdd})
+* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
+* takes effect on that edge), then is released.
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 1e-06 0 1.002e-06 {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 0
 VG1 GAIN1 0 0

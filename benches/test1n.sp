@@ -20,7 +20,9 @@ test1n: test-mode gain against external-current gain, 1 nA range
 VDD VDD 0 {vdd}
 VCK ck_s 0 PULSE(0 {vdd} 0.0005 2n 2n 0.000499998 0.001)
 RCK ck_s CLK 50
-VRST RST_N 0 PWL(0 0 0.0003 0 0.000300002 {vdd})
+* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
+* takes effect on that edge), then is released.
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 0.0003 0 0.000300002 {vdd})
 VR1 RANGE1 0 {vdd}
 VR0 RANGE0 0 0
 VG1 GAIN1 0 0

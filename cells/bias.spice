@@ -14,43 +14,32 @@
 * ---------------------------------------------------------------- class-AB unity buffer
 * IN: reference; OUT: buffered copy, drives bank plates through about 1 kOhm switches.
 * NB / VPB: the bias core's NMOS and PMOS unit gates (2 uA per unit cell).
-* Stage 1: PMOS-lvt pair (4 uA tail), NMOS-lvt mirror with 2:1 output (sinks the pair's 2 uA and
-* the 2 uA of the class-AB control). Stage 2: push-pull MNO/MPO, quiescent set by the translinear
-* loops MNR1+MNR2 = MNO+MNAB and MPR1+MPR2 = MPO+MPAB (Monticelli floating current source MNAB/MPAB).
-.subckt bias_abbuf IN OUT VDD VSS NB VPB wi=40 li=10
-* tail 4 uA: two PMOS unit cells
-XMT1 TAIL VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT2 TAIL VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair, PMOS-lvt, W*L set per instance (offset: Pelgrom area; VREFR larger)
+.subckt bias_abbuf IN OUT VDD VSS NB VPB wi=40 li=10 wo=80 ccw=25 rzl=2
+* tail 16 uA: PMOS unit gate, W/L 8 units
+XMT1 TAIL VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT2 TAIL VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMI1 D1 OUT TAIL VDD sky130_fd_pr__pfet_01v8_lvt W={wi} L={li} ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
 XMI2 GN IN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W={wi} L={li} ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
-* mirror load: diode 2 uA, output 2 x 2 uA (pair half plus the class-AB control current)
-XMM1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMM2 GN D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMM3 GN D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* class-AB control current 2 uA into GP (PMOS unit)
-XMIP GP VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* floating current source, 1 uA each side (W/L 2: replica of MNR2/MPR2 at half current)
+XMM1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMM2 GN D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=12 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMIP1 MIPA VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIP2 GP VPB MIPA VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIP3 MIPB VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIP4 GP VPB MIPB VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNAB GP VBN GN VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPAB GN VBP GP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VBN stack: 2 uA from a PMOS unit through MNR2 (2 x MNAB) over MNR1 (MNO/10 by W)
 XMBN VBN VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNR2 VBN VBN RN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNR1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VBP stack: 2 uA into an NMOS unit through MPR2 (2 x MPAB) under MPR1 (MPO/10)
 XMBP VBP NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPR2 VBP VBP RP VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPR1 RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* push-pull output, about 25 uA quiescent (10 x the replicas), wide for weak inversion:
-* gm about 0.6 + 0.5 mS (the load is about 500 Ohm above 3 MHz: the output gm sets the speed)
-XMNO OUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPO OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* Miller compensation, 1.25 pF on each output gate (crossover about 2 MHz, PM about 50 deg with
-* 16 pF through 1 kOhm), with nulling resistors 3.4 kOhm
-XCCN CZN OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=25
-XRZN GN CZN VSS sky130_fd_pr__res_high_po_0p35 l=2
-XCCP CZP OUT sky130_fd_pr__cap_mim_m3_1 W=25 L=25
-XRZP GP CZP VSS sky130_fd_pr__res_high_po_0p35 l=2
+XMNO OUT GN VSS VSS sky130_fd_pr__nfet_01v8 W={wo} L=0.5 ad={0.29*wo} as={0.29*wo} pd={2*(wo+0.29)} ps={2*(wo+0.29)}
+XMPO OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W={2*wo} L=0.5 ad={0.58*wo} as={0.58*wo} pd={2*(2*wo+0.29)} ps={2*(2*wo+0.29)}
+XCCN CZN OUT sky130_fd_pr__cap_mim_m3_1 W={ccw} L={ccw}
+XRZN GN CZN VSS sky130_fd_pr__res_high_po_0p35 l={rzl}
+XCCP CZP OUT sky130_fd_pr__cap_mim_m3_1 W={ccw} L={ccw}
+XRZP GP CZP VSS sky130_fd_pr__res_high_po_0p35 l={rzl}
 CwO OUT VSS 50f $ estimated wire load
 .ends bias_abbuf
 
@@ -102,7 +91,7 @@ XRH4 RH3 VCM VSS sky130_fd_pr__res_high_po_0p35 l=56
 XCVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 * ---------------------------------------------------------------- reference buffers (R1)
 * VCMR: pair 400 um2 (its offset cancels in CDS; small pair keeps it fast)
-XBCM VCM VCMR VDD VSS NB VPB bias_abbuf wi=40 li=10
+XBCM VCM VCMR VDD VSS NB VPB bias_abbuf wi=100 li=4
 * VREFR: pair 2 x 1000 um2 (its offset against VREFL is leakage through the PGA tap)
-XBRF VREFL VREFR VDD VSS NB VPB bias_abbuf wi=100 li=10
+XBRF VREFL VREFR VDD VSS NB VPB bias_abbuf wi=200 li=5
 .ends bias

@@ -26,56 +26,56 @@ CwTN TN VSS 50f  ; estimated wire load
 xion ON ONB VDD VSS int_banks_inv  ; local complements
 xirs RST RSTB VDD VSS int_banks_inv
 xitp TAP TAPB VDD VSS int_banks_inv
-c4_0 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
-c4_1 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
-c4_2 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
-c4_3 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
-c46_0 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_1 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_2 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_3 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_4 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_5 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_6 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_7 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_8 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_9 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_10 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_11 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_12 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_13 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_14 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_15 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_16 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_17 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_18 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_19 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_20 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_21 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_22 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_23 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_24 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_25 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_26 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_27 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_28 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_29 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_30 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_31 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_32 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_33 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_34 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_35 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_36 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_37 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_38 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_39 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_40 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_41 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_42 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_43 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_44 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-c46_45 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc4_0 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
+xc4_1 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
+xc4_2 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
+xc4_3 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
+xc46_0 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_1 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_2 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_3 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_4 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_5 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_6 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_7 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_8 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_9 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_10 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_11 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_12 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_13 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_14 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_15 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_16 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_17 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_18 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_19 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_20 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_21 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_22 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_23 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_24 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_25 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_26 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_27 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_28 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_29 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_30 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_31 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_32 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_33 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_34 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_35 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_36 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_37 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_38 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_39 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_40 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_41 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_42 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_43 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_44 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_45 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
 * C46 select: carries 92 % of Iw on the 10 uA range; its drop sits inside the Kelvin sample
 * (3.4 %/kOhm): lvt 60/120 keeps it near 50 Ohm over 0.4 to 0.9 V at ss_cold
 xsel DX BX R10U R10UB VDD VSS int_banks_tgl wn=60 wp=120

@@ -159,15 +159,14 @@ xmpkn OUTN NCP PKN VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6
 .ends int_core_ota
 
 * ---- switched-capacitor CMFB. CMA: Cs between VCM and VBN (refresh); CMB: Cs in parallel with Cc.
-* In steady state Cc holds VCM - VBN, so CMFB = VBN + (OUTP + OUTN)/2 - VCM. Cs/Cc = 1/2: the error
-* Cc 0.5 pF a side into about 28 pF of sink gates: the CM loop crosses near 1.3 MHz.
-* decays by about 1.5 % a period (Cs against Cc plus the 28 pF of gates it shares with):
-* a slow refresh of a level that moves only with leakage and temperature.
+* In steady state Cc holds VCM - VBN, so CMFB = VBN + (OUTP + OUTN)/2 - VCM. Cc 0.5 pF a side
+* (1 pF gave 53 deg of CM margin), Cs 0.25 pF; Cc divides into about 28 pF of sink gates, so the
+* refresh corrects a level error by only about 1.5 % a period: slow (see the report on int_tb).
 .subckt int_core_cmfb OUTP OUTN CMFB VCM VBN CMA CMB VDD VSS
-ccp OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65  ; Cc, 0.5 pF unit: senses OUTP (1 pF gave 53 deg of CM margin)
-ccn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65  ; Cc, 0.5 pF unit: senses OUTN
-csp SPT SPB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  ; Cs, 0.25 pF unit, P side
-csn SNT SNB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  ; Cs, 0.25 pF unit, N side
+xccp OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65  ; Cc, 0.5 pF unit: senses OUTP
+xccn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65  ; Cc, 0.5 pF unit: senses OUTN
+xcsp SPT SPB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  ; Cs, 0.25 pF unit, P side
+xcsn SNT SNB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  ; Cs, 0.25 pF unit, N side
 xia CMA CMAB VDD VSS int_core_inv  ; local complement of CMA
 xib CMB CMBB VDD VSS int_core_inv  ; local complement of CMB
 xs1 SPT VCM CMA CMAB VDD VSS int_core_tg  ; CMA: Cs top to VCM
@@ -180,7 +179,7 @@ xs7 SNT OUTN CMB CMBB VDD VSS int_core_tg  ; CMB: Cs across OUTN-CMFB
 xs8 SNB CMFB CMB CMBB VDD VSS int_core_tg
 .ends int_core_cmfb
 
-* ---- small transmission gate (CMFB): levels 0.4 to 0.9 V, 0.5 pF refreshed in half a period ----
+* ---- small transmission gate (CMFB): levels 0.4 to 0.9 V, 0.25 pF refreshed in half a period ----
 .subckt int_core_tg A B EN ENB VDD VSS
 xmn A EN B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; minimum-charge NMOS half
 xmp A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS half, 2x for mobility
