@@ -1,42 +1,48 @@
 chain100n: whole circuit, 100 nA range at x2 and x16, gain against equation (1)
-* One macro (transistors, the sequencer in d_cosim) with the Randles bench cell; 100 kHz clock
-* from a 50 ohm source with 2 ns edges; RANGE = 1. R4 (the taps reconnect only after the
+* One macro (transistors, the sequencer in d_cosim) with the Randles bench cell; RANGE = 1.
+* Clock (benches/inc/clk100n.inc, generated) from a 50 ohm source with 2 ns edges: 800 kHz in
+* reset, then 100 kHz from 20 us (edges e_k = 20 us + k * 10 us). R4 (the taps reconnect only after the
 * auto-zero) and R7 (x16 only on the low ranges) are exercised here.
-* x2 (GAIN 0): Iw = +80 nA, -80 nA from 37.5 us: DVALID falls 1 (+) and 3 (-).
-* GAIN 3 (x16) from 57.5 us: the sequencer discards the next three samples; Iw = +10 nA, then
-* -10 nA from 97.5 us: DVALID falls 4 (+) and 6 (-).
+* x2 (GAIN 0): Iw = +80 nA, -80 nA from 52.5 us: DVALID falls 1 (+) and 3 (-).
+* GAIN 3 (x16) from 72.5 us: the sequencer discards the next three samples; Iw = +10 nA, then
+* -10 nA from 112.5 us: DVALID falls 4 (+) and 6 (-). Each read is 17.5 us, five of the control
+* loop's time constants, after its current step.
 .param ecell = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 {vdd}
-VCK ck_s 0 PULSE(0 {vdd} 5u 2n 2n 4998n 10u)
-RCK ck_s CLK 50
+.include benches/inc/clk100n.inc
+RCK CK_s CLK 50
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
-* takes effect on that edge), then is released.
-VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 2u 0 2.002u {vdd})
+* takes effect on that edge) and is held until 17.5 us while the clock runs at 800 kHz from
+* 0.5 us: the parked macro holds WE with its integrator as a follower, the control loop and
+* the cell settle, and the switched-capacitor CMFBs, which need the clock, settle the output
+* common modes (the co-simulated logic has no state before its first event).
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 {vdd}
-VG1 GAIN1 0 PWL(0 0 57.5u 0 57.502u {vdd})
-VG0 GAIN0 0 PWL(0 0 57.5u 0 57.502u {vdd})
+VG1 GAIN1 0 PWL(0 0 72.5u 0 72.502u {vdd})
+VG0 GAIN0 0 PWL(0 0 72.5u 0 72.502u {vdd})
 VTS TEST 0 0
 VIJ INJ 0 0
 XCELL CE RE WE IF randles
-IW WE IF PWL(0 80n 37.5u 80n 37.55u -80n 57.5u -80n 57.55u 10n 97.5u 10n 97.55u -10n)
+IW WE IF PWL(0 80n 52.5u 80n 52.55u -80n 72.5u -80n 72.55u 10n 112.5u 10n 112.55u -10n)
 XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
 + DVALID OVRF VDD 0 fathomreadout
 .save v(VDD) v(VOUTP) v(VOUTN) v(DVALID) v(WE) v(xdut.xro.outp) i(VCU)
 .control
-tran 5n 120.5u
+tran 5n 135.5u 0 100n
 let vsup = vecmax(v(VDD))
 let h = vsup/2
+let vout = v(VOUTP) - v(VOUTN)
 meas tran icu avg i(VCU) from=300n to=1000n
-meas tran v1 find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=1
-meas tran v3 find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=3
-meas tran v4 find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=4
-meas tran v6 find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=6
+meas tran v1 find vout when v(DVALID)=$&h fall=1
+meas tran v3 find vout when v(DVALID)=$&h fall=3
+meas tran v4 find vout when v(DVALID)=$&h fall=4
+meas tran v6 find vout when v(DVALID)=$&h fall=6
 meas tran t6 when v(DVALID)=$&h fall=6
-if (icu < 0 & t6 > 110u)
+if (icu < 0 & t6 > 125u)
   let cu = -icu/1e6
   let c4 = 4*cu
   let c2 = 2*cu

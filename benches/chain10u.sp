@@ -1,48 +1,71 @@
 chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
-* Whole macro (every analog block as transistors, the sequencer in d_cosim) with the Randles
-* bench cell. 800 kHz clock from a 50 ohm source with 2 ns edges; RANGE = 0 (x2). Reset is
-* released at 1 us; the first rising edge (1.5 us) leaves the park; samples are valid from
-* the third edge after that. Iw = +10 uA up to a quarter period after the fourth edge, then
-* -10 uA. The PGA output is read where DVALID falls (the user's sampling edge):
-*   DVALID fall 2: window [e3, e4], Iw = +10 uA;  fall 4: window [e5, e6], Iw = -10 uA.
-* R1: the buffers VCMR and VREFR return the whole integrated charge each period; their
-* deviation is printed at the end of a reset (vcmr_dev_mv, vrefr_dev_mv).
+* One sequencer (d_cosim) and two copies of the analog macro (every block as transistors)
+* that share its levels, each with its own Randles cell and bench sources: XP carries
+* Iw = +10 uA, XM Iw = -10 uA, from the start, so that each control loop and cell has settled
+* before the first window (after a current step the cell's double layer takes several of the
+* control loop's time constants to settle, which a short run cannot wait for). One Icarus
+* simulation serves one ngspice run, hence one sequencer for both.
+* 800 kHz clock from a 50 ohm source with 2 ns edges; RANGE = 0 (x2).
+* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
+* takes effect on that edge) and is held until 17.5 us while the clock runs at 800 kHz from
+* 0.5 us: the parked macro holds WE with its integrator as a follower, the control loop and
+* the cell settle, and the switched-capacitor CMFBs, which need the clock, settle the output
+* common modes (the co-simulated logic has no state before its first event).
 .param ecell = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 {vdd}
-VCK ck_s 0 PULSE(0 {vdd} 1.5u 2n 2n 623n 1250n)
+VCK ck_s 0 PULSE(0 {vdd} 0.5u 2n 2n 623n 1250n)
 RCK ck_s CLK 50
-* RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
-* takes effect on that edge), then is released.
-VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 1u 0 1.002u {vdd})
+VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 0
 VG1 GAIN1 0 0
 VG0 GAIN0 0 0
 VTS TEST 0 0
 VIJ INJ 0 0
+XSEQ CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
++ ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L DVALID OVRF VDD 0 seqlogic
+* XP: Iw = +10 uA, the bench levels of benches/inc/levels.inc
+XP WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
++ ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
 XCELL CE RE WE IF randles
-IW WE IF PWL(0 10u 6.8125u 10u 6.8625u -10u)
-XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
-+ DVALID OVRF VDD 0 fathomreadout
-.save v(VDD) v(VOUTP) v(VOUTN) v(DVALID) v(WE) v(xdut.xro.outp) v(xdut.xro.vcmr) v(xdut.xro.vrefr)
-+ v(VREFL) v(xdut.xro.vcm) i(VCU)
+IW WE IF 10u
+* XM: Iw = -10 uA, its own levels through the same source impedances, its own ADC load
+VVREFLM vreflm_s 0 0.40
+RVREFLM vreflm_s VREFLM 100
+VVREFHM vrefhm_s 0 0.90
+RVREFHM vrefhm_s VREFHM 100
+VVSETM vsetm_s 0 {0.40 + ecell}
+RVSETM vsetm_s VSETM 100
+IIBIASM 0 IBIASM 2u
+XM WEM REM CEM VSETM VREFLM VREFHM IBIASM VOUTPM VOUTNM CLK
++ ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
+XCELLM CEM REM WEM IFM randles
+IWM WEM IFM -10u
+CADCPM VOUTPM 0 2p
+CADCNM VOUTNM 0 2p
+.save v(VDD) v(VOUTP) v(VOUTN) v(VOUTPM) v(VOUTNM) v(DVALID) v(WE) v(WEM) v(xp.vcmr) v(xp.vrefr)
++ v(VREFL) v(xp.vcm) i(VCU)
 .control
-tran 2n 9.7u
+tran 2n 23.65u 0 20n
 let vsup = vecmax(v(VDD))
 let h = vsup/2
+let vout = v(VOUTP) - v(VOUTN)
+let voutm = v(VOUTPM) - v(VOUTNM)
 meas tran icu avg i(VCU) from=300n to=1000n
-meas tran vhi find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=2
-meas tran vlo find v(VOUTP,VOUTN) when v(DVALID)=$&h fall=4
-meas tran tfall4 when v(DVALID)=$&h fall=4
-* buffer deviation from their inputs at the end of the reset (just before each edge)
-meas tran vcmr_e find v(xdut.xro.vcmr) at=6.49u
-meas tran vcm_e find v(xdut.xro.vcm) at=6.49u
-meas tran vrefr_e find v(xdut.xro.vrefr) at=6.49u
-meas tran vrefl_e find v(VREFL) at=6.49u
-if (icu < 0 & tfall4 > 0)
+meas tran vhi find vout when v(DVALID)=$&h fall=2
+meas tran vlo find voutm when v(DVALID)=$&h fall=2
+meas tran vhi1 find vout when v(DVALID)=$&h fall=1
+meas tran vlo1 find voutm when v(DVALID)=$&h fall=1
+meas tran tfall2 when v(DVALID)=$&h fall=2
+* buffer deviation from their inputs at the end of the reset (just before e4)
+meas tran vcmr_e find v(xp.vcmr) at=22.99u
+meas tran vcm_e find v(xp.vcm) at=22.99u
+meas tran vrefr_e find v(xp.vrefr) at=22.99u
+meas tran vrefl_e find v(VREFL) at=22.99u
+if (icu < 0 & tfall2 > 23u)
   let cu = -icu/1e6
   let cint = 50*cu
   let cin = 2*cu

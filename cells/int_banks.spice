@@ -3,6 +3,11 @@
 * Per bank X: C4 (4 x 1 pF MIM units) TX-BX always; C46 (46 x 1 pF units) TX-DX, DX to BX on R10U
 * (50 pF), else DX to VCMR (4 pF). BX-OUTP on ONX (carries Iw); reset TX-VREFR and BX-VCMR on RSTX;
 * Kelvin taps BX-TP and TX-TN on TAPX (only the PGA's sampling charge flows in them, R3).
+* Park (reset of the macro): phasegen raises ONX and RSTX together only then. The bank stays in
+* feedback with its plates shorted by a T-switch, so the integrator is a follower and holds WE
+* at the potential it holds while integrating (INP + offset + Iw/gm): leaving the park moves WE
+* by nothing, and the control loop has nothing to catch up (a park on VREFR moved WE by Iw/gm,
+* about 28 mV at 10 uA, and Cdl's charge then spilled into several windows).
 * Band-limit load: about 80 pF of NMOS-lvt capacitors on each of OUTP and OUTN through a switch on R1N,
 * parked at VCMR when R1N is low (no charge dumped when the range changes).
 * Switches on the OUTP-level nodes (0.40 to 0.90 V) are transmission gates of lvt devices: at ss_cold
@@ -24,8 +29,18 @@ CwTN TN VSS 50f  ; estimated wire load
 
 .subckt int_banks_bank TX OUTP TP TN VCMR VREFR ON RST TAP R10U R10UB VDD VSS
 xion ON ONB VDD VSS int_banks_inv  ; local complements
-xirs RST RSTB VDD VSS int_banks_inv
 xitp TAP TAPB VDD VSS int_banks_inv
+* local decode: PK = ON.RST (park: short the plates), RSTE = RST.!ON (reset to the references)
+xnpk ON RST PKB VDD VSS int_banks_nand
+xipk PKB PK VDD VSS int_banks_inv
+xnrs RST ONB RSTB VDD VSS int_banks_nand  ; RSTB is the complement of RSTE
+xirs RSTB RSTE VDD VSS int_banks_inv
+* park short, a T-switch: TX-M and M-BX on PK; M held on VREFR otherwise, so the device on the
+* top plate (INN while online) sees only a few mV when off and leaks nothing into the sum. It
+* carries Iw (up to 10 uA) in the park: about 1 kOhm each half, 20 mV of drop, harmless there.
+xmk1 TX PK M VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; top half (plate near 0.40 V: NMOS)
+xmk2 M BX PK PKB VDD VSS int_banks_tgl wn=2 wp=4  ; bottom half (0.4 to 0.9 V: lvt gate)
+xmk3 M PKB VREFR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mid node to VREFR when open
 xc4_0 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
 xc4_1 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
 xc4_2 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
@@ -83,8 +98,8 @@ xpark DX VCMR R10UB R10U VDD VSS int_banks_tg wn=2 wp=4  ; low ranges: C46 botto
 * bank to OUTP: carries Iw, outside the Kelvin sample; 20/40 lvt about 100 Ohm (50 pF settles in ns)
 xon BX OUTP ON ONB VDD VSS int_banks_tgl wn=20 wp=40
 * reset: returns up to 12.5 pC; (100 + 150) Ohm x 50 pF = 12 ns, settled in a few hundred ns
-xmrt TX RST VREFR VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; top reset to VREFR (about 0.40 V: NMOS; off at Vgs = -0.4 V, sits on INN)
-xrb BX VCMR RST RSTB VDD VSS int_banks_tgl wn=10 wp=20  ; bottom reset to VCMR (bottom at 0.4 to 0.9 V)
+xmrt TX RSTE VREFR VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; top reset to VREFR (about 0.40 V: NMOS; off at Vgs = -0.4 V, sits on INN)
+xrb BX VCMR RSTE RSTB VDD VSS int_banks_tgl wn=10 wp=20  ; bottom reset to VCMR (bottom at 0.4 to 0.9 V)
 * Kelvin taps: only the PGA's sampling charge (Cin up to 16 pF) in half a period
 xtp BX TP TAP TAPB VDD VSS int_banks_tgl wn=2 wp=4  ; P tap on the bottom plate
 xmtn TX TAP TN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; N tap on the top plate (about 0.40 V: NMOS)
@@ -128,3 +143,11 @@ xmp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; local inverter
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; local inverter
 .ends int_banks_inv
+
+* local NAND2 (decode of park and reset)
+.subckt int_banks_nand A B Y VDD VSS
+xmn1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series NMOS
+xmn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series NMOS
+xmp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; parallel PMOS
+xmp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; parallel PMOS
+.ends int_banks_nand

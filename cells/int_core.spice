@@ -79,7 +79,10 @@ xmpj0 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=1
 xmpj1 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6  ; INN half of the pair, drives the OUTP branch
 xmpj2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6  ; INN half of the pair, drives the OUTP branch
 xmpj3 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6  ; INN half of the pair, drives the OUTP branch
-* sinks: 50 uA a side (30 pair + 20 branch), NMOS units: 12 on VBN (24 uA), 13 on CMFB (26 uA at CMFB = VBN)
+* sinks: 50 uA a side (30 pair + 20 branch), NMOS units: 12 on VBN (24 uA), 13 on CMFB (26 uA at
+* CMFB = VBN). The controlled share must move by Iw/2 (5 uA) when the output sources or sinks
+* Iw = 10 uA, plus the mirrors' errors: two small controlled devices (+-4 uA) let OUTN rail in the
+* chain (docs/failures.md).
 xmnsp0 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; fixed sink unit, 2 uA
 xmnsp1 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; fixed sink unit, 2 uA
 xmnsp2 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; fixed sink unit, 2 uA
@@ -159,14 +162,16 @@ xmpkn OUTN NCP PKN VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6
 .ends int_core_ota
 
 * ---- switched-capacitor CMFB. CMA: Cs between VCM and VBN (refresh); CMB: Cs in parallel with Cc.
-* In steady state Cc holds VCM - VBN, so CMFB = VBN + (OUTP + OUTN)/2 - VCM. Cc 0.5 pF a side
-* (1 pF gave 53 deg of CM margin), Cs 0.25 pF; Cc divides into about 28 pF of sink gates, so the
-* refresh corrects a level error by only about 1.5 % a period: slow (see the report on int_tb).
+* In steady state Cc holds VCM - VBN, so CMFB = VBN + (OUTP + OUTN)/2 - VCM. The controlled gates
+* are about 20 pF, so Cs is large: Cc 2.5 pF and Cs 5 pF a side correct about 29 % of a level
+* error each period (Cc 0.5 and Cs 0.25 pF corrected 1.5 %: after a start or a mode change the
+* output CM took about 60 periods to settle, 60 ms at 1 kHz) and pass 18 % of an output CM step
+* straight to the gates. Cs is switched in CMB (CLK low): its kick on the outputs is common mode.
 .subckt int_core_cmfb OUTP OUTN CMFB VCM VBN CMA CMB VDD VSS
-xccp OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65  ; Cc, 0.5 pF unit: senses OUTP
-xccn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65  ; Cc, 0.5 pF unit: senses OUTN
-xcsp SPT SPB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  ; Cs, 0.25 pF unit, P side
-xcsn SNT SNB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  ; Cs, 0.25 pF unit, N side
+xccp OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  ; Cc, 2.5 pF: senses OUTP
+xccn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  ; Cc, 2.5 pF: senses OUTN
+xcsp SPT SPB sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  ; Cs, 5 pF, P side
+xcsn SNT SNB sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  ; Cs, 5 pF, N side
 xia CMA CMAB VDD VSS int_core_inv  ; local complement of CMA
 xib CMB CMBB VDD VSS int_core_inv  ; local complement of CMB
 xs1 SPT VCM CMA CMAB VDD VSS int_core_tg  ; CMA: Cs top to VCM
@@ -179,10 +184,10 @@ xs7 SNT OUTN CMB CMBB VDD VSS int_core_tg  ; CMB: Cs across OUTN-CMFB
 xs8 SNB CMFB CMB CMBB VDD VSS int_core_tg
 .ends int_core_cmfb
 
-* ---- small transmission gate (CMFB): levels 0.4 to 0.9 V, 0.25 pF refreshed in half a period ----
+* ---- transmission gate (CMFB): levels 0.4 to 0.9 V, 5 pF refreshed in well under half a period ----
 .subckt int_core_tg A B EN ENB VDD VSS
-xmn A EN B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; minimum-charge NMOS half
-xmp A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS half, 2x for mobility
+xmn A EN B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; NMOS half: a few kOhm, 5 pF settles in tens of ns
+xmp A ENB B VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; PMOS half, 2x for mobility
 .ends int_core_tg
 
 .subckt int_core_inv A Y VDD VSS

@@ -79,7 +79,8 @@ Cwon OUTN VSS 20f $ estimated wire load
 * Cc (0.2 pF) senses the output CM onto CMC; Cs (0.1 pF) is charged to VCM - VBN in CMA and
 * put across OUTx - CMC in CMB, so that in steady state CMC - Vcm(out) = VBN - VCM, i.e. the
 * output CM is VCM when the trimmed sinks sit at their nominal gate voltage VBN.
-* Cs/Cc = 1/2: the CM error halves every few periods without a large kick per period.
+* Cs switches across the outputs in CMB (CLK low, the auto-zero phase), never while the output
+* is held.
 .subckt pga_ota_cmfb OUTP OUTN CMC VBN VCM CMA CMB VDD VSS
 * local complements of the CMFB clocks
 xia CMAB CMA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -89,9 +90,11 @@ xib2 CMBB CMB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * Cc: W = L = 10 um, 0.2 pF, sense capacitors
 xccp OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Cs: W = L = 7 um, 0.1 pF, switched capacitors (plate a on VCM/OUTx, plate b on VBN/CMC)
-xcsp SPA SPB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsn SNA SNB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Cs: W = L = 15.65 um, 0.5 pF, switched capacitors (plate a on VCM/OUTx, plate b on VBN/CMC);
+* against Cc and about 0.6 pF of CMC gates a period corrects half of a level error (0.1 pF
+* corrected 17 %: the output CM took 15 periods to settle after a start)
+xcsp SPA SPB sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcsn SNA SNB sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * switches: lvt transmission gates, so that 0.4 to 0.9 V passes at 1.62 V; minimum size,
 * 0.1 pF needs only a few kOhm
 xsp1 SPA VCM CMA CMAB VDD VSS pga_ota_tg

@@ -229,3 +229,153 @@ def test_cli_without_log_fails():
     r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "readout_meas.py"),
                         "chain10u"], capture_output=True, text=True, env=env)
     assert r.returncode == 1
+
+
+# ------------------------------------------------------------------ noise1n
+
+def _log_grid(f0, f1, per_decade):
+    n = int(round(math.log10(f1 / f0) * per_decade))
+    return [f0 * 10 ** (k / per_decade) for k in range(n + 1)]
+
+
+def test_cds_exact_white_known_answer_and_factor_two():
+    # white PSD S from 0 to fmax = N/T: the weighted integral is 2 S fmax exactly, whatever
+    # the grid (the weight is integrated exactly); a factor 2 in T or Cint shows
+    T, S, c = 1e-3, 1e-12, 4e-12
+    fmax = 200 / T
+    freq = [fmax * k / 50 for k in range(51)]          # 4 kHz steps: four nulls a step
+    psd = [S] * len(freq)
+    q = rm.cds_charge_rms_exact(freq, psd, c, T)
+    assert q == pytest.approx(c * math.sqrt(2 * S * fmax), rel=1e-9)
+    assert rm.cds_charge_rms_exact(freq, psd, 2 * c, T) == pytest.approx(2 * q, rel=1e-9)
+    # a white band that ends off a multiple of 1/T: 2 S f - S sin(2 pi f T) / (pi T)
+    f_end = 2.25 / T
+    q2 = rm.cds_charge_rms_exact([0.0, f_end], [S, S], 1.0, T)
+    exact = 2 * S * f_end - S * math.sin(2 * math.pi * f_end * T) / (math.pi * T)
+    assert q2 == pytest.approx(math.sqrt(exact), rel=1e-9)
+    assert rm.cds_charge_rms_exact([0.0, f_end], [S, S], 1.0, 2 * T) != pytest.approx(
+        math.sqrt(exact), rel=1e-3)
+
+
+def test_cds_exact_low_frequency_line_sees_small_weight():
+    # 1/f-like spectrum below 1 Hz: weight (2 pi f T)^2, integral known in closed form
+    T = 1e-3
+    freq = _log_grid(0.1, 1.0, 100)
+    psd = [1e-10 / f for f in freq]
+    q = rm.cds_charge_rms_exact(freq, psd, 1.0, T)
+    exact = 1e-10 * (2 * math.pi * T) ** 2 * (1.0 ** 2 - 0.1 ** 2) / 2
+    assert q ** 2 == pytest.approx(exact, rel=1e-3)
+
+
+def _spectra(per_decade=100):
+    # bank voltage: 1e-12 V^2/Hz flat to 10 kHz then falling as 1/f^2; reset and phi2: a
+    # single-pole spectrum S0/(1+(f/fp)^2), whose integral is S0 * fp * pi/2 (minus the tail)
+    f = _log_grid(0.1, 1e10, per_decade)
+    s_int = [1e-12 / (1 + (x / 1e4) ** 2) for x in f]
+    s_rst = [1e-15 / (1 + (x / 1e6) ** 2) for x in f]
+    s_p2 = [4e-15 / (1 + (x / 1e6) ** 2) for x in f]
+    return {"int": (f, s_int), "reset": (f, s_rst), "phi2": (f, s_p2)}
+
+
+def test_noise1n_terms_known_answers():
+    cu, fs, temp_c = 1e-12, 1e3, 27.0
+    t = rm.noise1n_terms(_spectra(), cu, fs, temp_c)
+    kT = rm.K_BOLTZMANN * 300.15
+    cint, cin = 4e-12, 2e-12
+    assert t["q_reset_ktc"] == pytest.approx(math.sqrt(kT * cint), rel=1e-12)
+    assert t["q_pga_ktc"] == pytest.approx(cint * math.sqrt(2 * kT / cin), rel=1e-12)
+    # reset: 1e-15 * 1e6 * pi/2 V^2 on the bank
+    v_rst = math.sqrt(1e-15 * 1e6 * math.pi / 2)
+    assert t["q_reset_frozen"] == pytest.approx(cint * v_rst, rel=2e-3)
+    assert t["q_reset_sampled"] == pytest.approx(
+        math.sqrt((cint * v_rst) ** 2 - kT * cint), rel=5e-3)
+    # phi2: output rms referred by Cf/Cin = 1/2
+    v_p2 = math.sqrt(4e-15 * 1e6 * math.pi / 2)
+    assert t["q_phi2"] == pytest.approx(cint * 0.5 * v_p2, rel=2e-3)
+    # int: above a few kHz the weight averages to 2: about 2 * 1e-12 * 1e4 * pi/2
+    assert t["q_int"] == pytest.approx(cint * math.sqrt(2e-12 * 1e4 * math.pi / 2), rel=0.05)
+    total = math.sqrt(t["q_int"] ** 2 + t["q_reset_ktc"] ** 2 + t["q_reset_sampled"] ** 2
+                      + t["q_pga_ktc"] ** 2 + t["q_phi2"] ** 2)
+    assert t["q_total"] == pytest.approx(total, rel=1e-12)
+    # 1 fC in 1 ms is 1 pA
+    assert t["noise_pa"] == pytest.approx(total / 1e-3 * 1e12, rel=1e-12)
+    assert t["grid_dev_pct"] < 1.0
+    assert t["top_decade_pct"] < 1.0
+
+
+def test_noise1n_terms_catch_factor_two_in_period_and_temperature():
+    base = rm.noise1n_terms(_spectra(), 1e-12, 1e3, 27.0)
+    slow = rm.noise1n_terms(_spectra(), 1e-12, 0.5e3, 27.0)
+    # the same charge in a window twice as long is half the current
+    assert slow["noise_pa"] < 0.6 * base["noise_pa"]
+    hot = rm.noise1n_terms(_spectra(), 1e-12, 1e3, 70.0)
+    assert hot["q_pga_ktc"] == pytest.approx(base["q_pga_ktc"] * math.sqrt(343.15 / 300.15))
+    with pytest.raises(rm.MeasError):
+        rm.noise1n_terms(_spectra(), 1e-12, 1e3, 327.0)     # Kelvin given as Celsius
+
+
+def test_noise1n_top_decade_flags_a_short_sweep():
+    f = _log_grid(0.1, 1e6, 100)
+    s = [1e-15 / (1 + (x / 1e6) ** 2) for x in f]   # still flat at the sweep's end
+    assert rm.top_decade_fraction(f, rm.psd_segments(f, s)) > 0.5
+
+
+def _write_noise_case(d, spectra, temp="27"):
+    names = {"int": "noise1n_int.txt", "reset": "noise1n_reset.txt", "phi2": "noise1n_phi2.txt"}
+    lines = ["cu_pf = 1.0", "fs = 1000", f"temp_c = {temp}"]
+    for key, (f, s) in spectra.items():
+        with open(os.path.join(d, names[key]), "w") as fh:
+            for x, y in zip(f, s):
+                fh.write(f" {x:.9e}  {y:.9e}\n")
+        lines.append(f"npts_{key} = {len(f)}")
+    with open(os.path.join(d, "run.log"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def _run_noise_cli(d, temp="27"):
+    env = dict(os.environ, SIGNOFF_DIR=str(d), SIGNOFF_TEMP=temp)
+    return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "readout_meas.py"),
+                           "noise1n"], capture_output=True, text=True, env=env)
+
+
+def test_noise1n_cli_prints_terms_and_figure(tmp_path):
+    _write_noise_case(str(tmp_path), _spectra())
+    r = _run_noise_cli(tmp_path)
+    assert r.returncode == 0, r.stderr
+    figs = dict(line.split(" = ") for line in r.stdout.strip().splitlines())
+    for name in ("q_int_fc", "q_reset_ktc_fc", "q_reset_sampled_fc", "q_pga_ktc_fc",
+                 "q_phi2_fc", "noise_pa"):
+        assert name in figs
+    t = rm.noise1n_terms(_spectra(), 1e-12, 1e3, 27.0)
+    assert float(figs["noise_pa"]) == pytest.approx(t["noise_pa"], rel=1e-5)
+
+
+def test_noise1n_cli_fails_on_missing_or_garbled_spectrum(tmp_path):
+    _write_noise_case(str(tmp_path), _spectra())
+    os.remove(os.path.join(str(tmp_path), "noise1n_reset.txt"))
+    r = _run_noise_cli(tmp_path)
+    assert r.returncode == 1
+    assert "noise_pa" not in r.stdout
+    _write_noise_case(str(tmp_path), _spectra())
+    p = os.path.join(str(tmp_path), "noise1n_phi2.txt")
+    text = open(p).read().splitlines()
+    text[10] = " 1.0e3 x"
+    open(p, "w").write("\n".join(text) + "\n")
+    r = _run_noise_cli(tmp_path)
+    assert r.returncode == 1
+    assert "noise_pa" not in r.stdout
+    # a truncated file: fewer points than the deck wrote
+    _write_noise_case(str(tmp_path), _spectra())
+    p = os.path.join(str(tmp_path), "noise1n_int.txt")
+    text = open(p).read().splitlines()
+    open(p, "w").write("\n".join(text[:-5]) + "\n")
+    r = _run_noise_cli(tmp_path)
+    assert r.returncode == 1
+    assert "noise_pa" not in r.stdout
+
+
+def test_noise1n_cli_fails_on_wrong_corner_temperature(tmp_path):
+    _write_noise_case(str(tmp_path), _spectra(), temp="27")
+    r = _run_noise_cli(tmp_path, temp="70")
+    assert r.returncode == 1
+    assert "noise_pa" not in r.stdout

@@ -211,6 +211,197 @@ def bench_pstat(v):
     return [("re_we_err_mv", worst_signed(errs) * 1e3)]
 
 
+# ------------------------------------------------------------------------------ noise1n
+# An estimate: ngspice has no periodic noise analysis and its devices are silent in transient.
+# benches/noise1n.sp runs .noise on the whole readout in frozen switch states and writes the
+# output PSDs (V^2/Hz) with wrdata into $SIGNOFF_DIR; these functions weight and integrate them
+# and add the kT/C of the sampling at the corner's temperature. Left out: the correlation of the
+# reference buffers' low-frequency noise between the end of a bank's reset and phi2, and the
+# auto-zero's cancellation of the PGA OTA's 1/f noise in phi2 (both counted whole, conservative);
+# noise folded by the switching other than the sampled kT/C terms.
+
+K_BOLTZMANN = 1.380649e-23
+NOISE1N_FILES = {"int": "noise1n_int.txt", "reset": "noise1n_reset.txt",
+                 "phi2": "noise1n_phi2.txt"}
+
+
+def _check_spectrum(freq, psd):
+    if len(freq) != len(psd) or len(freq) < 2:
+        raise MeasError("noise spectrum needs two or more points of frequency and PSD")
+    prev = None
+    for f, s in zip(freq, psd):
+        if not (math.isfinite(f) and math.isfinite(s)) or s < 0 or f < 0:
+            raise MeasError(f"bad noise point f={f} psd={s}")
+        if prev is not None and f <= prev:
+            raise MeasError("noise frequencies must rise")
+        prev = f
+
+
+def psd_segments_cds(freq, psd, period):
+    """Per segment, the integral of S(f) * |2 sin(pi f T)|^2 for S linear in the segment.
+
+    The weight is integrated exactly (4 sin^2(x/2) = 2 - 2 cos x, x = 2 pi f T), so its
+    nulls at k/T need no sampling: the grid only has to follow the PSD, not the weight.
+    """
+    _check_spectrum(freq, psd)
+    if not period > 0:
+        raise MeasError("the period must be positive")
+    w = 2.0 * math.pi * period
+    out = []
+    for k in range(len(freq) - 1):
+        a, b = freq[k], freq[k + 1]
+        sa, sb = psd[k], psd[k + 1]
+        m = (sb - sa) / (b - a)
+        plain = 0.5 * (sa + sb) * (b - a)
+        # integral of S cos(w f) over [a, b], by parts
+        cosint = (sb * math.sin(w * b) - sa * math.sin(w * a)) / w \
+            + m * (math.cos(w * b) - math.cos(w * a)) / (w * w)
+        out.append(max(0.0, 2.0 * plain - 2.0 * cosint))
+    return out
+
+
+def psd_segments(freq, psd):
+    """Per segment, the trapezoid integral of S(f) (no weight), V^2."""
+    _check_spectrum(freq, psd)
+    return [0.5 * (psd[k] + psd[k + 1]) * (freq[k + 1] - freq[k]) for k in range(len(freq) - 1)]
+
+
+def cds_charge_rms_exact(freq, psd, cint, period):
+    """As cds_charge_rms, with the CDS weight integrated exactly over a piecewise-linear PSD."""
+    if not cint > 0:
+        raise MeasError("Cint must be positive")
+    return cint * math.sqrt(sum(psd_segments_cds(freq, psd, period)))
+
+
+def top_decade_fraction(freq, segments):
+    """The share of an integral that lies in its sweep's top decade (the sweep must reach past
+    the integrand's fall: a large share means the sweep stopped too low)."""
+    total = sum(segments)
+    if not total > 0:
+        raise MeasError("a noise integral is zero")
+    f_top = freq[-1] / 10.0
+    return sum(s for s, f in zip(segments, freq[1:]) if f > f_top) / total
+
+
+def every_other(freq, psd):
+    """The spectrum on twice the grid step (every other point, the last one kept)."""
+    idx = list(range(0, len(freq), 2))
+    if idx[-1] != len(freq) - 1:
+        idx.append(len(freq) - 1)
+    return [freq[i] for i in idx], [psd[i] for i in idx]
+
+
+def ktc_charge(temp_k, c):
+    """RMS charge sqrt(k T C) of a capacitor sampled through a switch, C."""
+    if not (temp_k > 0 and c > 0):
+        raise MeasError("temperature and capacitance must be positive")
+    return math.sqrt(K_BOLTZMANN * temp_k * c)
+
+
+def noise1n_terms(spectra, cu, fs, temp_c):
+    """The noise terms (C) of the 1 nA range and their root-sum-square.
+
+    spectra: {"int": (f, S), "reset": (f, S), "phi2": (f, S)}, output PSDs in V^2/Hz of
+      int:   the online bank's voltage (bottom minus top) while it integrates;
+      reset: the offline bank's voltage at the end of its reset;
+      phi2:  the PGA output difference in phi2.
+    cu: the corner's unit capacitance; Cint = 4 Cu, Cin = 2 Cu, Cf = Cu. fs: the clock.
+    Terms: q_int (CDS-weighted over one period, times Cint); q_reset_ktc = sqrt(k T Cint)
+    (counted once); q_reset_sampled, what the reset state's .noise freezes on the bank beyond
+    kT/C (the reference buffers); q_pga_ktc = Cint * sqrt(2 k T / Cin) (AZ opening, both
+    sides); q_phi2 = Cint * Cf/Cin * the PGA output rms.
+    """
+    if not (cu > 0 and fs > 0):
+        raise MeasError("Cu and fs must be positive")
+    if not -60.0 < temp_c < 200.0:
+        raise MeasError(f"implausible temperature {temp_c} C")
+    temp_k = temp_c + 273.15
+    period = 1.0 / fs
+    cint, cin, cf = 4.0 * cu, 2.0 * cu, cu
+    f_i, s_i = spectra["int"]
+    f_r, s_r = spectra["reset"]
+    f_p, s_p = spectra["phi2"]
+    seg_i = psd_segments_cds(f_i, s_i, period)
+    seg_r = psd_segments(f_r, s_r)
+    seg_p = psd_segments(f_p, s_p)
+    q_int = cint * math.sqrt(sum(seg_i))
+    q_frozen = cint * math.sqrt(sum(seg_r))
+    q_reset_ktc = ktc_charge(temp_k, cint)
+    # the reset state's .noise holds the switches' kT/C as well: count it once
+    q_reset_sampled = math.sqrt(max(0.0, q_frozen ** 2 - q_reset_ktc ** 2))
+    q_pga_ktc = cint * math.sqrt(2.0 * K_BOLTZMANN * temp_k / cin)
+    q_phi2 = cint * (cf / cin) * math.sqrt(sum(seg_p))
+    q_total = rss(q_int, q_reset_ktc, q_reset_sampled, q_pga_ktc, q_phi2)
+    # grid check: each integral again on twice the step
+    half = []
+    for (f, s), full, weighted in ((spectra["int"], q_int / cint, True),
+                                   (spectra["reset"], q_frozen / cint, False),
+                                   (spectra["phi2"], q_phi2 / (cint * cf / cin), False)):
+        fh, sh = every_other(f, s)
+        segs = psd_segments_cds(fh, sh, period) if weighted else psd_segments(fh, sh)
+        half.append(abs(math.sqrt(sum(segs)) / full - 1.0))
+    top = max(top_decade_fraction(f_i, seg_i), top_decade_fraction(f_r, seg_r),
+              top_decade_fraction(f_p, seg_p))
+    return {"q_int": q_int, "q_reset_frozen": q_frozen, "q_reset_ktc": q_reset_ktc,
+            "q_reset_sampled": q_reset_sampled, "q_pga_ktc": q_pga_ktc, "q_phi2": q_phi2,
+            "q_total": q_total, "noise_pa": q_total / period * 1e12,
+            "grid_dev_pct": 100.0 * max(half), "top_decade_pct": 100.0 * top}
+
+
+# limits of the method's own checks: a coarser grid or a sweep that stops early would move
+# the figure by more than this
+NOISE1N_GRID_MAX_PCT = 5.0
+NOISE1N_TOP_MAX_PCT = 2.0
+
+
+def bench_noise1n(v, sdir=None, temp_c=None):
+    """noise1n: the figure noise_pa (1 fC in a 1 ms window is 1 pA) and its terms in fC.
+
+    The spectra are read from sdir ($SIGNOFF_DIR); the temperature is $SIGNOFF_TEMP, checked
+    against the one that the deck echoed (temp_c), or the deck's alone.
+    """
+    if sdir is None:
+        sdir = os.environ.get("SIGNOFF_DIR")
+        if not sdir:
+            raise MeasError("SIGNOFF_DIR is not set: no folder for the noise spectra")
+    cu_pf, fs = need(v, "cu_pf", "fs")
+    if not 0.5 < cu_pf < 2.0:
+        raise MeasError(f"implausible unit capacitance {cu_pf} pF")
+    deck_temp = need(v, "temp_c")[0] if "temp_c" in v else None
+    if temp_c is None:
+        env = os.environ.get("SIGNOFF_TEMP")
+        if env is not None:
+            try:
+                temp_c = float(env)
+            except ValueError:
+                raise MeasError(f"SIGNOFF_TEMP is garbled: {env!r}") from None
+        else:
+            temp_c = deck_temp
+    if temp_c is None:
+        raise MeasError("no temperature (SIGNOFF_TEMP unset and the deck echoed none)")
+    if deck_temp is not None and abs(deck_temp - temp_c) > 0.5:
+        raise MeasError(f"the deck ran at {deck_temp} C, the corner is {temp_c} C")
+    spectra = {}
+    for key, name in NOISE1N_FILES.items():
+        f, s = read_spectrum(os.path.join(sdir, name))
+        n = int(need(v, f"npts_{key}")[0])
+        if len(f) != n:
+            raise MeasError(f"{name}: {len(f)} points, the deck wrote {n}")
+        spectra[key] = (f, s)
+    t = noise1n_terms(spectra, cu_pf * 1e-12, fs, temp_c)
+    if t["grid_dev_pct"] > NOISE1N_GRID_MAX_PCT:
+        raise MeasError(f"an integral moves {t['grid_dev_pct']:.3g} % on twice the grid step")
+    if t["top_decade_pct"] > NOISE1N_TOP_MAX_PCT:
+        raise MeasError(f"{t['top_decade_pct']:.3g} % of an integral in the sweep's top decade")
+    fc = 1e15
+    return [("q_int_fc", t["q_int"] * fc), ("q_reset_frozen_fc", t["q_reset_frozen"] * fc),
+            ("q_reset_ktc_fc", t["q_reset_ktc"] * fc),
+            ("q_reset_sampled_fc", t["q_reset_sampled"] * fc),
+            ("q_pga_ktc_fc", t["q_pga_ktc"] * fc), ("q_phi2_fc", t["q_phi2"] * fc),
+            ("q_total_fc", t["q_total"] * fc), ("grid_dev_pct", t["grid_dev_pct"]),
+            ("top_decade_pct", t["top_decade_pct"]), ("noise_pa", t["noise_pa"])]
+
+
 BENCHES = {
     "chain10u": bench_chain10u,
     "chain100n": bench_chain100n,
@@ -220,6 +411,7 @@ BENCHES = {
     "test1n": bench_test,
     "leak": bench_leak,
     "pstat": bench_pstat,
+    "noise1n": bench_noise1n,
 }
 
 

@@ -25,6 +25,17 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   benches run a second analog copy from the same sequencer's period levels, with its TEST and
   INJ levels held low by the bench (the benches say so).
 
+- **The sequencer saw every clock edge twice in the whole chain.** chain10u, tt: DVALID
+  rose one period after reset instead of three, and the bank level never changed. Cause: the
+  adc bridges into d_cosim had thresholds at 30 % and 70 % of 1.8 V; while CLK crossed
+  between them the bridge gave an unknown state, and Verilog takes 0-x and x-1 each as a
+  rising edge, so every flop clocked twice. A short plain-ngspice check with coarse time
+  steps had not shown it. Fix: one threshold at 0.9 V.
+- **The sequencer never left its unknown state in the whole chain.** chain10u, tt: all its
+  outputs stayed low. Cause: RST_N was low from time zero and the clock started only after
+  release, so neither the asynchronous reset nor a clock edge in reset ever applied it. Fix:
+  every deck gives RST_N a falling edge at 22 ns, as a system reset does.
+
 ## Analog blocks (first cut)
 
 - **PMOS bias devices without headroom.** bias, ctrl_amp, re_buf benches, tt: pfet_01v8
