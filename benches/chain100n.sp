@@ -1,7 +1,6 @@
 chain100n: whole circuit, 100 nA range at x2 and x16, gain against equation (1)
 * One macro (transistors, the sequencer in d_cosim) with the Randles bench cell; RANGE = 1.
-* Clock (benches/inc/clk100n.inc, generated) from a 50 ohm source with 2 ns edges: 800 kHz in
-* reset, then 100 kHz from 20 us (edges e_k = 20 us + k * 10 us). R4 (the taps reconnect only after the
+* 100 kHz clock from a 50 ohm source with 2 ns edges from 20 us (edges e_k = 20 us + k * 10 us). R4 (the taps reconnect only after the
 * auto-zero) and R7 (x16 only on the low ranges) are exercised here.
 * x2 (GAIN 0): Iw = +80 nA, -80 nA from 52.5 us: DVALID falls 1 (+) and 3 (-).
 * GAIN 3 (x16) from 72.5 us: the sequencer discards the next three samples; Iw = +10 nA, then
@@ -12,13 +11,12 @@ chain100n: whole circuit, 100 nA range at x2 and x16, gain against equation (1)
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 {vdd}
-.include benches/inc/clk100n.inc
-RCK CK_s CLK 50
+VCK ck_s 0 PULSE(0 {vdd} 20u 2n 2n 4998n 10u)
+RCK ck_s CLK 50
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
-* takes effect on that edge) and is held until 17.5 us while the clock runs at 800 kHz from
-* 0.5 us: the parked macro holds WE with its integrator as a follower, the control loop and
-* the cell settle, and the switched-capacitor CMFBs, which need the clock, settle the output
-* common modes (the co-simulated logic has no state before its first event).
+* takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
+* macro holds WE with its integrator as a follower while the control loop and the cell settle
+* from the operating point (the co-simulated logic has no state before its first event).
 VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 {vdd}

@@ -7,16 +7,15 @@ chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
 * simulation serves one ngspice run, hence one sequencer for both.
 * 800 kHz clock from a 50 ohm source with 2 ns edges; RANGE = 0 (x2).
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
-* takes effect on that edge) and is held until 17.5 us while the clock runs at 800 kHz from
-* 0.5 us: the parked macro holds WE with its integrator as a follower, the control loop and
-* the cell settle, and the switched-capacitor CMFBs, which need the clock, settle the output
-* common modes (the co-simulated logic has no state before its first event).
+* takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
+* macro holds WE with its integrator as a follower while the control loop and the cell settle
+* from the operating point (the co-simulated logic has no state before its first event).
 .param ecell = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 {vdd}
-VCK ck_s 0 PULSE(0 {vdd} 0.5u 2n 2n 623n 1250n)
+VCK ck_s 0 PULSE(0 {vdd} 18u 2n 2n 623n 1250n)
 RCK ck_s CLK 50
 VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
 VR1 RANGE1 0 0
@@ -49,7 +48,7 @@ CADCNM VOUTNM 0 2p
 .save v(VDD) v(VOUTP) v(VOUTN) v(VOUTPM) v(VOUTNM) v(DVALID) v(WE) v(WEM) v(xp.vcmr) v(xp.vrefr)
 + v(VREFL) v(xp.vcm) i(VCU)
 .control
-tran 2n 23.65u 0 20n
+tran 2n 23.65u 0 50n
 let vsup = vecmax(v(VDD))
 let h = vsup/2
 let vout = v(VOUTP) - v(VOUTN)

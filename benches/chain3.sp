@@ -4,16 +4,14 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 * range in use, XM -FS/2 (one Icarus simulation serves one ngspice run, hence one sequencer).
 * The currents change with the range, while the sequencer discards three samples, so each cell
 * and control loop has settled before a window is read.
-* The bench clock changes with the range (benches/inc/chain3_clk.inc, generated): 800 kHz from
-* 0.5 us through the reset and 4 periods from 18 us (RANGE 0, 10 uA), 4 at 100 kHz from 25 us
-* (RANGE 1, 100 nA), 4 at 1 kHz from 80 us (RANGE 2, 1 nA), all at x2. The fourth edge of each
-* segment (e3) gives its first valid sample, read where DVALID falls: fall 1 (10 uA),
-* 2 (100 nA), 3 (1 nA).
+* The bench clock changes with the range (benches/inc/chain3_clk.inc, generated): 4 periods at
+* 800 kHz from 18 us (RANGE 0, 10 uA), 4 at 100 kHz from 25 us (RANGE 1, 100 nA), 4 at 1 kHz
+* from 80 us (RANGE 2, 1 nA), all at x2. The fourth edge of each segment (e3) gives its first
+* valid sample, read where DVALID falls: fall 1 (10 uA), 2 (100 nA), 3 (1 nA).
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
-* takes effect on that edge) and is held until 17.5 us while the clock runs: the parked macros
-* hold WE with their integrators as followers, the control loops and cells settle, and the
-* switched-capacitor CMFBs, which need the clock, settle the output common modes (the
-* co-simulated logic has no state before its first event).
+* takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
+* macros hold WE with their integrators as followers while the control loops and the cells
+* settle from the operating point (the co-simulated logic has no state before its first event).
 .param ecell = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc

@@ -1,8 +1,8 @@
 leak: working-electrode leakage, WE open, 1 nA range
 * One macro (transistors, the sequencer in d_cosim); the Randles cell holds CE and RE but its
 * working-electrode side is left unconnected, so nothing but the macro's own leakage and
-* switch charge reaches WE. RANGE = 2, x2. Clock (benches/inc/clk1n.inc, generated) from a
-* 50 ohm source with 2 ns edges: 800 kHz in reset, then 1 kHz from 50 us (e_k = 50 us + k ms).
+* switch charge reaches WE. RANGE = 2, x2. 1 kHz clock from a 50 ohm source with 2 ns edges
+* from 50 us (e_k = 50 us + k ms).
 * The input current that the chain reports is the leakage (it includes the switch charge per
 * cycle, q*fs): the PGA output at the first valid sample (DVALID fall 1, window [e2, e3]),
 * referred to the input by equation (1) with the corner's capacitors.
@@ -11,13 +11,12 @@ leak: working-electrode leakage, WE open, 1 nA range
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 {vdd}
-.include benches/inc/clk1n.inc
-RCK CK_s CLK 50
+VCK ck_s 0 PULSE(0 {vdd} 50u 2n 2n 499.998u 1m)
+RCK ck_s CLK 50
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
-* takes effect on that edge) and is held until 17.5 us while the clock runs at 800 kHz from
-* 0.5 us: the parked macro holds WE with its integrator as a follower, the control loop and
-* the cell settle, and the switched-capacitor CMFBs, which need the clock, settle the output
-* common modes (the co-simulated logic has no state before its first event).
+* takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
+* macro holds WE with its integrator as a follower while the control loop and the cell settle
+* from the operating point (the co-simulated logic has no state before its first event).
 VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
 VR1 RANGE1 0 {vdd}
 VR0 RANGE0 0 0

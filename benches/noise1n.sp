@@ -97,14 +97,12 @@ LXN VOUTN XRO.XN 1e14
 
 .control
 set noaskquit
-let nfail = 0
 * ---------------------------------------------------------------- unit capacitance
 * AC on the replica of levels.inc (1 pF unit through 10 Ohm): Cu = |I| / (2 pi f)
 op
-let vsup = v(vdd)
 alter @vcu[acmag] = 1
 ac lin 1 1k 1k
-let cu = abs(i(vcu)[0]) / (2*pi*1e3)
+let cu = abs(i(vcu)) / (2*pi*1e3)
 alter @vcu[acmag] = 0
 let cu_pf = cu*1e12
 echo "cu_pf = $&cu_pf"
@@ -112,6 +110,10 @@ echo "temp_c = $temp"
 echo "fs = 1000"
 * ---------------------------------------------------------------- state 1: CLK low, phi1
 op
+let nfail = 0
+let vsup = v(vdd)
+let hs = vsup/2
+set vsupv = "$&vsup"
 let icm = ((v(xro.outp) + v(xro.outn))/2 - v(xro.vcm))*1e3
 let pcm = ((v(voutp) + v(voutn))/2 - v(xro.vcm))*1e3
 let wee = (v(we) - v(vrefl))*1e3
@@ -136,7 +138,6 @@ if abs(bbe) > 5
   echo "ERROR: state 1: bank B is not held at its reset level"
   let nfail = nfail + 1
 end
-let hs = vsup/2
 if v(xro.az) < hs | v(xro.ref) > hs | v(xro.tapa) < hs | v(xro.rstb) < hs | v(xro.rsta) > hs | v(xro.ona) < hs | v(xro.onb) > hs | v(xro.r1n) < hs | v(xro.r10u) > hs | v(xro.cmb) < hs
   echo "ERROR: state 1: a switch level is not in phi1 with bank A online, B in reset"
   let nfail = nfail + 1
@@ -147,23 +148,25 @@ if nfail > 0
 end
 * run A: the online bank's voltage, own plates, bottom minus top
 noise v(xro.xbank.xa.bx, xro.ta) vnin dec 100 0.1 10g
-setplot noise1
+setplot previous
 let npts = length(frequency)
 let psd = onoise_spectrum*onoise_spectrum
 wrdata noise1n_int.txt psd
 echo "npts_int = $&npts"
 * run B: bank B's plates at the end of its reset
 noise v(xro.xbank.xb.bx, xro.tb) vnin dec 100 0.1 10g
-setplot noise3
+setplot previous
 let npts = length(frequency)
 let psd = onoise_spectrum*onoise_spectrum
 wrdata noise1n_reset.txt psd
 echo "npts_reset = $&npts"
 * ---------------------------------------------------------------- state 3: CLK high, phi2
-alter vclk dc = $&vsup
+alter vclk dc = $vsupv
 alter vona dc = 0
-alter vonb dc = $&vsup
+alter vonb dc = $vsupv
 op
+let nfail = 0
+let hs = v(vdd)/2
 let icm = ((v(xro.outp) + v(xro.outn))/2 - v(xro.vcm))*1e3
 let pcm = ((v(voutp) + v(voutn))/2 - v(xro.vcm))*1e3
 let wee = (v(we) - v(vrefl))*1e3
@@ -192,7 +195,7 @@ if nfail > 0
 end
 * run C: the PGA output that the user samples
 noise v(voutp, voutn) vnin dec 100 0.1 10g
-setplot noise5
+setplot previous
 let npts = length(frequency)
 let psd = onoise_spectrum*onoise_spectrum
 wrdata noise1n_phi2.txt psd

@@ -8,13 +8,12 @@ power: supply power at 1.8 V, typical, on the 10 uA range at full scale
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 {vdd}
-VCK ck_s 0 PULSE(0 {vdd} 0.5u 2n 2n 623n 1250n)
+VCK ck_s 0 PULSE(0 {vdd} 18u 2n 2n 623n 1250n)
 RCK ck_s CLK 50
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
-* takes effect on that edge) and is held until 17.5 us while the clock runs at 800 kHz from
-* 0.5 us: the parked macro holds WE with its integrator as a follower, the control loop and
-* the cell settle, and the switched-capacitor CMFBs, which need the clock, settle the output
-* common modes (the co-simulated logic has no state before its first event).
+* takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
+* macro holds WE with its integrator as a follower while the control loop and the cell settle
+* from the operating point (the co-simulated logic has no state before its first event).
 VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 0
@@ -28,7 +27,7 @@ XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 G
 + DVALID OVRF VDD 0 fathomreadout
 .save v(VDD) i(VDD)
 .control
-tran 2n 25.6u 0 20n
+tran 2n 25.6u 0 50n
 meas tran iavg avg i(VDD) from=21.75u to=25.5u
 meas tran vavg avg v(VDD) from=21.75u to=25.5u
 if (iavg < 0)

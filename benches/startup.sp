@@ -1,8 +1,8 @@
 startup: the whole circuit reaches its operating point from a supply ramp
 * One macro (transistors, the sequencer in d_cosim) with the Randles cell, every node at 0 V
 * to begin with (uic): VDD ramps from 0 to the corner's supply in 10 us while RST_N is low
-* (its falling edge at 22 ns applies the reset, as a power-on reset does) and the 800 kHz clock
-* runs from 0.5 us; RST_N rises at 17.5 us. At 24.2 us, five periods later, the bench checks
+* (its falling edge at 22 ns applies the reset, as a power-on reset does); RST_N rises at
+* 17.5 us and the 800 kHz clock starts at 18 us. At 24.2 us, five periods later, the bench checks
 * that every bias and reference has come up and the loops hold: VCM, VCMR and VREFR within 20 mV of
 * their inputs, WE within 20 mV of VREFL, the integrator's output CM within 50 mV of VCM,
 * the PGA outputs' CM within 50 mV of VCM, RE within 20 mV of VSET. started = 1 when all hold.
@@ -11,7 +11,7 @@ startup: the whole circuit reaches its operating point from a supply ramp
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 PWL(0 0 10u {vdd})
-VCK ck_s 0 PULSE(0 {vdd} 0.5u 2n 2n 623n 1250n)
+VCK ck_s 0 PULSE(0 {vdd} 18u 2n 2n 623n 1250n)
 RCK ck_s CLK 50
 VRST RST_N 0 PWL(0 0 10n 0 12n 1.8 20n 1.8 22n 0 17.5u 0 17.502u {vdd})
 VR1 RANGE1 0 0
@@ -27,7 +27,7 @@ XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 G
 .save v(VDD) v(WE) v(RE) v(VSET) v(VREFL) v(VREFH) v(VOUTP) v(VOUTN) v(xdut.xro.vcm)
 + v(xdut.xro.vcmr) v(xdut.xro.vrefr) v(xdut.xro.outp) v(xdut.xro.outn)
 .control
-tran 5n 24.3u 0 20n uic
+tran 5n 24.3u 0 50n uic
 meas tran vcm find v(xdut.xro.vcm) at=24.2u
 meas tran vcmr find v(xdut.xro.vcmr) at=24.2u
 meas tran vrefr find v(xdut.xro.vrefr) at=24.2u

@@ -14,6 +14,7 @@
 .subckt pga_ota INP INN OUTP OUTN VCM IB CMA CMB VDD VSS
 xcore INP INN OUTP OUTN CMC IB VDD VSS pga_ota_core
 xcmfb OUTP OUTN CMC IB VCM CMA CMB VDD VSS pga_ota_cmfb
+xcmk OUTP OUTN CMC VCM IB VDD VSS pga_ota_cmk  ; CM keeper: defines the CM at DC and with the clock stopped
 .ends pga_ota
 
 * ---------------------------------------------------------------- amplifier and bias
@@ -115,3 +116,22 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 * PMOS-lvt (Lmin 0.35 um): conducts above about 0.6 V
 xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pga_ota_tg
+
+* ---- CM keeper: a weak continuous-time loop into the CMFB node. Back-to-back pseudo-resistors
+* sense the output CM onto S; an NMOS pair (S against VCM) with a PMOS mirror, on a tail of
+* about 80 nA from VBN, sources or sinks at most that into CMFB. A switched-capacitor CMFB has
+* no loop at DC: at the operating point and with the clock stopped the output CM is otherwise
+* undefined and rails. Into the CMFB node's 25 pF or so it is a slow integral term (zero near
+* 30 kHz, far under the CM loop's crossover): the operating point and the start-up are defined
+* and the switched-capacitor loop sets the CM while clocked; both aim at VCM.
+.subckt pga_ota_cmk OUTP OUTN CMFB VCM VBN VDD VSS
+xrp1 OUTP OUTP RPM RPM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, OUTP side (lvt: conducts in subthreshold; well on the mid node)
+xrp2 S S RPM RPM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; its other half (back to back)
+xrn1 OUTN OUTN RNM RNM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, OUTN side
+xrn2 S S RNM RNM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; its other half
+xmt T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; tail: W/L 1/24 of a 2 uA unit, about 80 nA
+xm1 D1 S T VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, sense side (weak inversion)
+xm2 CMFB VCM T VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, reference side: CM high pulls CMFB up
+xmp1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror diode
+xmp2 CMFB D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror output into CMFB
+.ends pga_ota_cmk

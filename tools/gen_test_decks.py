@@ -16,12 +16,11 @@ DECK = r'''{name}: test-mode gain against external-current gain, {rname} range
 *   (nominal 1 pF * 0.5 V * fs = {itest}) and Iw = 0 from the start, so that each cell and
 *   control loop has settled before the first window; their TEST and INJ levels are held low
 *   by the bench.
-* Clock from a 50 ohm source with 2 ns edges, {fsname} when reading, RANGE = {rng}, x2.
+* {fsname} clock from a 50 ohm source with 2 ns edges, RANGE = {rng}, x2.
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
-* takes effect on that edge) and is held until 17.5 us while the clock runs at 800 kHz from
-* 0.5 us: the parked macros hold WE with their integrators as followers, the control loops and
-* cells settle, and the switched-capacitor CMFBs, which need the clock, settle the output common
-* modes (the co-simulated logic has no state before its first event). {clk_txt}
+* takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
+* macros hold WE with their integrators as followers while the control loops and the cells settle
+* from the operating point (the co-simulated logic has no state before its first event).
 * Edges e_k at {t0_txt} + k * {period_txt}; e3 gives the first valid sample. INJ rises a quarter
 * period after e2, so the injector fires in [e3, e4]: DVALID fall 1 (e3) is XT with the
 * injector off, fall 2 (e4) with it on; XE1 and XE0 are read at fall 2.
@@ -127,14 +126,9 @@ def main():
                  trst2=g(trst + 2e-9), tinj=g(e(2) + T / 4), tinj2=g(e(2) + T / 4 + 2e-9),
                  itest=g(1e-12 * 0.5 * fs), tstop=g(e(4) + T / 2 + T / 20),
                  tstep=g(min(T / 500, 10e-9)), tm0=g(e(1)), tm1=g(e(4)), tcheck=g(e(4)),
-                 clk_lines=("VCK ck_s 0 PULSE(0 {vdd} 0.5u 2n 2n 623n 1250n)\nRCK ck_s CLK 50"
-                            if fs == 800e3 else
-                            f".include benches/inc/{'clk100n' if fs == 100e3 else 'clk1n'}.inc\n"
-                            "RCK CK_s CLK 50"),
-                 clk_txt=("The clock stays at 800 kHz." if fs == 800e3 else
-                          f"Then the clock (benches/inc/{'clk100n' if fs == 100e3 else 'clk1n'}.inc, "
-                          f"generated) runs at {g(fs / 1e3)} kHz."),
-                 tmax={800e3: "20n", 100e3: "100n", 1e3: "2u"}[fs],
+                 clk_lines=("VCK ck_s 0 PULSE(0 {vdd} " + g(t0) + " 2n 2n " + g(T / 2 - 2e-9) + " "
+                            + g(T) + ")\nRCK ck_s CLK 50"),
+                 tmax={800e3: "50n", 100e3: "100n", 1e3: "2u"}[fs],
                  t0_txt=g(t0 * 1e6) + " us", period_txt=g(T * 1e6) + " us")
         with open(f"benches/{name}.sp", "w") as fh:
             fh.write(DECK.format(**d))

@@ -36,6 +36,38 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   release, so neither the asynchronous reset nor a clock edge in reset ever applied it. Fix:
   every deck gives RST_N a falling edge at 22 ns, as a system reset does.
 
+## Whole chain
+
+- **Integrator output CM railed in the chain: too little CMFB control range.** chain10u, tt:
+  OUTN sat at 0.15 V. Cause: a change that cut the CMFB-controlled sinks to two small devices
+  (+-4 uA, to speed the refresh) left less than the Iw/2 = 5 uA that the sinks must move when
+  the output sources or sinks Iw = 10 uA. Fix: 13 of 25 sink units stay on the CMFB node
+  (+-26 uA); the refresh is made fast by larger capacitors instead.
+- **Switched-capacitor CMFBs settled in about 60 periods.** int_core: Cc 0.5 pF and Cs 0.25 pF a
+  side against about 20 pF of controlled sink gates corrected 1.5 % of a level error a period
+  (60 ms at 1 kHz). Fix: Cc 2.5 pF and Cs 5 pF a side, about 29 % a period; the PGA's Cs went
+  from 0.1 to 0.5 pF (about 50 %).
+- **No output CM at DC.** chain10u, tt: with the clock stopped in reset, and at the operating
+  point, both OTAs' outputs railed: a switched-capacitor CMFB has no loop at DC. A bleeder from
+  the CMFB node to VBN did not help (it fixes the node, not the CM). Fix: a CM keeper in each
+  OTA, a weak continuous-time loop (about 80 nA) sensing the output CM through pseudo-resistors
+  into the CMFB node; it is a slow integral term under the switched-capacitor loop.
+- **The keeper's sense node leaked to VDD.** Its pseudo-resistors of regular PMOS with the well
+  on VDD barely conduct (threshold near 1 V) and their junctions pulled the node up. Fix:
+  pfet_01v8_lvt pseudo-resistors with the well on their middle node.
+- **WE moved when the macro left its reset.** chain10u, tt: the park held WE on VREFR, but the
+  running integrator holds it at INP + offset + Iw/gm (about 28 mV away at 10 uA); the control
+  loop (crossover near 47 kHz) then moved the cell, and Cdl's charge (a few pC against 12.5 pC a
+  window) spilled into several windows: gain errors of tens of percent. Fix: the park keeps a
+  bank in feedback with its plates shorted (int_banks, a T-switch), so the integrator is a
+  follower at the same potential.
+- **Current steps in the benches.** chain10u, test10u, tt: after a step of Iw the same Cdl charge
+  (Iw*Rs plus the control loop's lag) spread over several windows. Fix: the benches give each
+  analog copy a constant current and read them side by side from one sequencer (chain10u,
+  chain3, test benches); chain100n's reads come five loop time constants after its steps.
+- **Benches slow in quiet stretches.** ngspice's `tran` step also caps the internal step, so a
+  30 us reset took as many points as the clocked periods. Fix: an explicit maximum step.
+
 ## Analog blocks (first cut)
 
 - **PMOS bias devices without headroom.** bias, ctrl_amp, re_buf benches, tt: pfet_01v8
