@@ -6,6 +6,8 @@ chain100n: whole circuit, 100 nA range at x2 and x16, gain against equation (1)
 * GAIN 3 (x16) from 72.5 us: the sequencer discards the next three samples; Iw = +10 nA, then
 * -10 nA from 112.5 us: DVALID falls 4 (+) and 6 (-). Each read is 17.5 us, five of the control
 * loop's time constants, after its current step.
+* The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
+* (at the operating point no bank is online and WE is not held).
 .param ecell = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
@@ -25,7 +27,7 @@ VG0 GAIN0 0 PWL(0 0 72.5u 0 72.502u {vdd})
 VTS TEST 0 0
 VIJ INJ 0 0
 XCELL CE RE WE IF randles
-IW WE IF PWL(0 80n 52.5u 80n 52.55u -80n 72.5u -80n 72.55u 10n 112.5u 10n 112.55u -10n)
+IW WE IF PWL(0 0 1u 0 2u 80n 52.5u 80n 52.55u -80n 72.5u -80n 72.55u 10n 112.5u 10n 112.55u -10n)
 XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
 + DVALID OVRF VDD 0 fathomreadout
 .save v(VDD) v(VOUTP) v(VOUTN) v(DVALID) v(WE) v(xdut.xro.outp) i(VCU)

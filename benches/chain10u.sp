@@ -10,6 +10,8 @@ chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
 * takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
 * macro holds WE with its integrator as a follower while the control loop and the cell settle
 * from the operating point (the co-simulated logic has no state before its first event).
+* The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
+* (at the operating point no bank is online and WE is not held).
 .param ecell = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
@@ -30,7 +32,7 @@ XSEQ CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
 XP WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
 XCELL CE RE WE IF randles
-IW WE IF 10u
+IW WE IF PWL(0 0 1u 0 2u 10u)
 * XM: Iw = -10 uA, its own levels through the same source impedances, its own ADC load
 VVREFLM vreflm_s 0 0.40
 RVREFLM vreflm_s VREFLM 100
@@ -42,7 +44,7 @@ IIBIASM 0 IBIASM 2u
 XM WEM REM CEM VSETM VREFLM VREFHM IBIASM VOUTPM VOUTNM CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
 XCELLM CEM REM WEM IFM randles
-IWM WEM IFM -10u
+IWM WEM IFM PWL(0 0 1u 0 2u -10u)
 CADCPM VOUTPM 0 2p
 CADCNM VOUTNM 0 2p
 .save v(VDD) v(VOUTP) v(VOUTN) v(VOUTPM) v(VOUTNM) v(DVALID) v(WE) v(WEM) v(xp.vcmr) v(xp.vrefr)

@@ -66,14 +66,9 @@ RNIN nin 0 1k noisy=0
 *     across whichever bank is online (A in state 1, B in state 3)
 VSB nsb WE 0.25
 LSB nsb XRO.OUTP 1e14
-* (2) the integrator's SC-CMFB node: the switched Cs reach CMFB = VBN + CM(out) - VCM
-BCI nci 0 v = v(xro.ib_int) + (v(xro.outp) + v(xro.outn))/2 - v(xro.vcm)
-LCI nci XRO.XINT.CMFB 1e14
-* (3) the PGA OTA's SC-CMFB node, the same relation. Its steady state puts the PGA's output CM
-*     about 26 mV under VCM at tt (its sinks balance at CMC = VBN - 26 mV): the check allows
-*     40 mV there, 20 mV on the integrator
-BCP ncp 0 v = v(xro.ib_pga) + (v(voutp) + v(voutn))/2 - v(xro.vcm)
-LCP ncp XRO.XPOTA.CMC 1e14
+* (2), (3) the OTAs' SC-CMFB nodes need no servo: each OTA's CM keeper (a weak continuous-time
+*     loop into the CMFB node) holds its output CM at VCM at DC; the check allows 40 mV on the
+*     PGA's output CM and 20 mV on the integrator's
 * (4) the PGA's summing nodes in phi2 hold the charge of the auto-zero, which left
 *     XP = pga OUTN (pin VOUTP) and XN = pga OUTP (pin VOUTN); in state 1 the AZ
 *     switches do the same and the servo carries no current

@@ -3,6 +3,8 @@ power: supply power at 1.8 V, typical, on the 10 uA range at full scale
 * Iw = +10 uA (the control amplifier sources it from VDD through CE). The figure is the mean
 * of VDD's current over three whole periods after the third rising edge, times the supply,
 * from a transient; the bench sources VREFL, VREFH, VSET and IBIAS are not counted.
+* The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
+* (at the operating point no bank is online and WE is not held).
 .param ecell = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
@@ -22,7 +24,7 @@ VG0 GAIN0 0 0
 VTS TEST 0 0
 VIJ INJ 0 0
 XCELL CE RE WE IF randles
-IW WE IF 10u
+IW WE IF PWL(0 0 1u 0 2u 10u)
 XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
 + DVALID OVRF VDD 0 fathomreadout
 .save v(VDD) i(VDD)

@@ -20,6 +20,7 @@
 *              cs21 AZ on;  ct60 (about 75 ns) taps on the online bank: AZ has settled
 *              for more than 50 ns, over 5 time constants (R4)
 * CMFB phases: CMA = c10.c0 (CLK high), CMB = NOR(c1, c11) (CLK low), never overlapping.
+* No bank selected (ONA' and ONB' both low) is taken as the park of bank A (R6).
 * ONx', INJ', PARK' are the levels delayed by four units. The sequencer's flops switch them
 * within about a unit of c0, so ONx' changes inside the break window [c3, c6] with about
 * two units of margin on either side: the outgoing bank always breaks before the incoming
@@ -140,22 +141,30 @@ XLI2 li1 li2 VDD VSS phasegen_dly
 XLI3 li2 li3 VDD VSS phasegen_dly
 XLI4 li3 inj_d VDD VSS phasegen_dly
 
+* no bank selected (both ONx' low: before the logic's first event, or a fault of it) is taken
+* as the park: bank A online with its plates shorted, so WE is never left unheld (R6)
+XG20 ona_d onb_d nob VDD VSS phasegen_nor2
+XG21 ona_d nob onaeb VDD VSS phasegen_nor2
+XI22 onaeb ona_e VDD VSS phasegen_inv
+XG22 park_d nob parkeb VDD VSS phasegen_nor2
+XI23 parkeb park_e VDD VSS phasegen_inv
+
 * windows: BRK = c3.!c6 (both banks off), RWIN = c2.!c8 (no bank enters reset)
 XI4 c6 c6b VDD VSS phasegen_inv
 XG1 c3 c6b brkb VDD VSS phasegen_nand2
 XI6 c8 c8b VDD VSS phasegen_inv
 XG2 c2 c8b rwinb VDD VSS phasegen_nand2
 
-* bank switches: ONx = ONx'.!BRK
-XG3 ona_d brkb onab VDD VSS phasegen_nand2
+* bank switches: ONx = ONx'.!BRK (bank A with the no-bank park)
+XG3 ona_e brkb onab VDD VSS phasegen_nand2
 XO1 onab ONA VDD VSS phasegen_drv
 XG4 onb_d brkb onbb VDD VSS phasegen_nand2
 XO2 onbb ONB VDD VSS phasegen_drv
 
 * reset switches: RSTx = NAND(NAND(!ONx', !RWIN), !PARK')
-XI7 ona_d onan VDD VSS phasegen_inv
+XI7 ona_e onan VDD VSS phasegen_inv
 XI8 onb_d onbn VDD VSS phasegen_inv
-XI9 park_d parkn VDD VSS phasegen_inv
+XI9 park_e parkn VDD VSS phasegen_inv
 XG5 onan rwinb rsta1 VDD VSS phasegen_nand2
 XG6 rsta1 parkn rsta2 VDD VSS phasegen_nand2
 XI10 rsta2 rsta3 VDD VSS phasegen_inv
@@ -174,7 +183,7 @@ XO6 ref1 REF VDD VSS phasegen_drv
 
 * taps: TAP = NOR(c1, ct60); TAPx = TAP.ONx'.!PARK'
 XG11 c1 ct60 tap VDD VSS phasegen_nor2
-XG12 tap ona_d parkn tapab VDD VSS phasegen_nand3
+XG12 tap ona_e parkn tapab VDD VSS phasegen_nand3
 XO7 tapab TAPA VDD VSS phasegen_drv
 XG13 tap onb_d parkn tapbb VDD VSS phasegen_nand3
 XO8 tapbb TAPB VDD VSS phasegen_drv

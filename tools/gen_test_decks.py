@@ -13,9 +13,9 @@ DECK = r'''{name}: test-mode gain against external-current gain, {rname} range
 *   control amplifier and RE buffer off), WE open, IBIAS open, only its own VREFL and VREFH;
 *   the sequencer's own TEST and INJ levels drive it.
 * XE1 and XE0, external current: the macro with the Randles cell in normal mode, Iw = Itest
-*   (nominal 1 pF * 0.5 V * fs = {itest}) and Iw = 0 from the start, so that each cell and
-*   control loop has settled before the first window; their TEST and INJ levels are held low
-*   by the bench.
+*   (nominal 1 pF * 0.5 V * fs = {itest}, ramped up between 1 and 2 us, once the reset holds
+*   WE) and Iw = 0, so that each cell and control loop has settled before the first window;
+*   their TEST and INJ levels are held low by the bench.
 * {fsname} clock from a 50 ohm source with 2 ns edges, RANGE = {rng}, x2.
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
 * takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
@@ -60,7 +60,7 @@ VIL0 INJL0 0 0
 XE1 WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
 + ONA_L ONB_L PARK_L INJL0 R10U_L R1N_L GB1_L GB2_L GB3_L TESTL0 VDD 0 readout
 XCELL CE RE WE IF randles
-IW WE IF {itest}
+IW WE IF PWL(0 0 1u 0 2u {itest})
 VVREFL0 vrefl0_s 0 0.40
 RVREFL0 vrefl0_s VREFL0 100
 VVREFH0 vrefh0_s 0 0.90
