@@ -13,6 +13,7 @@ chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
 * The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
 * (at the operating point no bank is online and WE is not held).
 .param ecell = 0
+.param nullg = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc

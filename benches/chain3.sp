@@ -3,7 +3,9 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 * share its levels, each with its own Randles cell and bench sources: XP carries +FS/2 of the
 * range in use, XM -FS/2 (one Icarus simulation serves one ngspice run, hence one sequencer).
 * The currents change with the range, while the sequencer discards three samples, so each cell
-* and control loop has settled before a window is read.
+* and control loop has settled before a window is read. Each copy nulls its cell's baseline
+* (nullg, benches/inc/levels.inc): on the 1 nA range a millivolt of RE-to-WE error across Rct
+* is a whole full scale.
 * The bench clock changes with the range (benches/inc/chain3_clk.inc, generated): 4 periods at
 * 800 kHz from 18 us (RANGE 0, 10 uA), 4 at 100 kHz from 25 us (RANGE 1, 100 nA), 4 at 1 kHz
 * from 80 us (RANGE 2, 1 nA), all at x2. The fourth edge of each segment (e3) gives its first
@@ -15,6 +17,7 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 * The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
 * (at the operating point no bank is online and WE is not held).
 .param ecell = 0
+.param nullg = 1u
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
@@ -41,8 +44,13 @@ VVREFLM vreflm_s 0 0.40
 RVREFLM vreflm_s VREFLM 100
 VVREFHM vrefhm_s 0 0.90
 RVREFHM vrefhm_s VREFHM 100
-VVSETM vsetm_s 0 {0.40 + ecell}
+VVSETM vsetm_s vnullm_s {0.40 + ecell}
 RVSETM vsetm_s VSETM 100
+* XM's baseline null, as XP's (benches/inc/levels.inc)
+BNULLIM nnullm 0 I = {nullg}*(v(IFM) - v(WEM))
+CNULLM nnullm 0 1n
+RNULLM nnullm 0 1e15 noisy=0
+BNULLVM vnullm_s 0 V = v(nnullm)
 IIBIASM 0 IBIASM 2u
 XM WEM REM CEM VSETM VREFLM VREFHM IBIASM VOUTPM VOUTNM CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout

@@ -7,6 +7,7 @@ leak: working-electrode leakage, WE open, 1 nA range
 * cycle, q*fs): the PGA output at the first valid sample (DVALID fall 1, window [e2, e3]),
 * referred to the input by equation (1) with the corner's capacitors.
 .param ecell = 0
+.param nullg = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc

@@ -38,6 +38,7 @@ noise1n: input-referred noise on the 1 nA range (an estimate from .noise and kT/
 * Cf 1 pF 0.016 Hz): they set what the switching sets in steady state and are not seen in
 * the sweep. Inductors make no noise (resistor servos of 1e12 Ohm would).
 .param ecell = 0
+.param nullg = 0
 .include cells/readout.spice
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc

@@ -6,6 +6,7 @@ power: supply power at 1.8 V, typical, on the 10 uA range at full scale
 * The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
 * (at the operating point no bank is online and WE is not held).
 .param ecell = 0
+.param nullg = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc

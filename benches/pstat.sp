@@ -9,6 +9,7 @@ pstat: RE-to-WE potential error against the set potential, E = -100, 0, +430 mV,
 * follow. Each operating point prints err_k = V(RE) - V(WE) - E; the figure is the worst of
 * the nine, signed, per mismatch sample (tools/readout_meas.py pstat).
 .param ecell = 0
+.param nullg = 0
 .include cells/readout.spice
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc

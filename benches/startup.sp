@@ -2,18 +2,19 @@ startup: the whole circuit reaches its operating point from a supply ramp
 * One macro (transistors, the sequencer in d_cosim) with the Randles cell, every node at 0 V
 * to begin with (uic): VDD ramps from 0 to the corner's supply in 10 us while RST_N is low
 * (its falling edge at 22 ns applies the reset, as a power-on reset does); RST_N rises at
-* 17.5 us and the 800 kHz clock starts at 18 us. At 24.2 us, five periods later, the bench checks
+* 50 us and the 800 kHz clock starts at 50.5 us. At 56.7 us, five periods later, the bench checks
 * that every bias and reference has come up and the loops hold: VCM, VCMR and VREFR within 20 mV of
 * their inputs, WE within 20 mV of VREFL, the integrator's output CM within 50 mV of VCM,
 * the PGA outputs' CM within 50 mV of VCM, RE within 20 mV of VSET. started = 1 when all hold.
 .param ecell = 0
+.param nullg = 0
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 PWL(0 0 10u {vdd})
-VCK ck_s 0 PULSE(0 {vdd} 18u 2n 2n 623n 1250n)
+VCK ck_s 0 PULSE(0 {vdd} 50.5u 2n 2n 623n 1250n)
 RCK ck_s CLK 50
-VRST RST_N 0 PWL(0 0 10n 0 12n 1.8 20n 1.8 22n 0 17.5u 0 17.502u {vdd})
+VRST RST_N 0 PWL(0 0 10n 0 12n 1.8 20n 1.8 22n 0 50u 0 50.002u {vdd})
 VR1 RANGE1 0 0
 VR0 RANGE0 0 0
 VG1 GAIN1 0 0
@@ -27,19 +28,19 @@ XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 G
 .save v(VDD) v(WE) v(RE) v(VSET) v(VREFL) v(VREFH) v(VOUTP) v(VOUTN) v(xdut.xro.vcm)
 + v(xdut.xro.vcmr) v(xdut.xro.vrefr) v(xdut.xro.outp) v(xdut.xro.outn)
 .control
-tran 5n 24.3u 0 50n uic
-meas tran vcm find v(xdut.xro.vcm) at=24.2u
-meas tran vcmr find v(xdut.xro.vcmr) at=24.2u
-meas tran vrefr find v(xdut.xro.vrefr) at=24.2u
-meas tran vrefl find v(VREFL) at=24.2u
-meas tran vrefh find v(VREFH) at=24.2u
-meas tran vwe find v(WE) at=24.2u
-meas tran vre find v(RE) at=24.2u
-meas tran vset find v(VSET) at=24.2u
-meas tran icm find v(xdut.xro.outp,0) at=24.2u
-meas tran icmn find v(xdut.xro.outn,0) at=24.2u
-meas tran pcp find v(VOUTP) at=24.2u
-meas tran pcn find v(VOUTN) at=24.2u
+tran 5n 56.8u 0 50n uic
+meas tran vcm find v(xdut.xro.vcm) at=56.7u
+meas tran vcmr find v(xdut.xro.vcmr) at=56.7u
+meas tran vrefr find v(xdut.xro.vrefr) at=56.7u
+meas tran vrefl find v(VREFL) at=56.7u
+meas tran vrefh find v(VREFH) at=56.7u
+meas tran vwe find v(WE) at=56.7u
+meas tran vre find v(RE) at=56.7u
+meas tran vset find v(VSET) at=56.7u
+meas tran icm find v(xdut.xro.outp,0) at=56.7u
+meas tran icmn find v(xdut.xro.outn,0) at=56.7u
+meas tran pcp find v(VOUTP) at=56.7u
+meas tran pcn find v(VOUTN) at=56.7u
 let vcm0 = (vrefl + vrefh)/2
 let ok = 1
 if (abs(vcm - vcm0) > 0.02 | abs(vcmr - vcm) > 0.02 | abs(vrefr - vrefl) > 0.02)

@@ -1,7 +1,7 @@
 * int_banks: the ping-pong integration capacitors of fathomreadout's integrator, with range select,
 * reset, Kelvin taps and the 1 nA band-limit load.
-* Per bank X: C4 (4 x 1 pF MIM units) TX-BX always; C46 (46 x 1 pF units) TX-DX, DX to BX on R10U
-* (50 pF), else DX to VCMR (4 pF). BX-OUTP on ONX (carries Iw); reset TX-VREFR and BX-VCMR on RSTX;
+* Per bank X: C4 (4 x 1 pF MIM units) TX-BX always; C46 (46 x 1 pF units) TX46-DX: on R10U TX46
+* to TX and DX to BX (50 pF), else TX46 on VREFR and DX on VCMR (4 pF, C46 off the bank). BX-OUTP on ONX (carries Iw); reset TX-VREFR and BX-VCMR on RSTX;
 * Kelvin taps BX-TP and TX-TN on TAPX (only the PGA's sampling charge flows in them, R3).
 * Park (reset of the macro): phasegen raises ONX and RSTX together only then. The bank stays in
 * feedback with its plates shorted by a T-switch, so the integrator is a follower and holds WE
@@ -45,56 +45,63 @@ xc4_0 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
 xc4_1 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
 xc4_2 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
 xc4_3 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
-xc46_0 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_1 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_2 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_3 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_4 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_5 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_6 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_7 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_8 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_9 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_10 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_11 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_12 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_13 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_14 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_15 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_16 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_17 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_18 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_19 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_20 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_21 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_22 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_23 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_24 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_25 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_26 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_27 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_28 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_29 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_30 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_31 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_32 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_33 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_34 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_35 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_36 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_37 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_38 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_39 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_40 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_41 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_42 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_43 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_44 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
-xc46_45 TX DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_0 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_1 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_2 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_3 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_4 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_5 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_6 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_7 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_8 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_9 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_10 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_11 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_12 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_13 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_14 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_15 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_16 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_17 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_18 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_19 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_20 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_21 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_22 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_23 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_24 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_25 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_26 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_27 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_28 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_29 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_30 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_31 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_32 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_33 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_34 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_35 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_36 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_37 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_38 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_39 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_40 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_41 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_42 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_43 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_44 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
+xc46_45 TX46 DX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C46: 1 pF unit
 * C46 select: carries 92 % of Iw on the 10 uA range; its drop sits inside the Kelvin sample
 * (3.4 %/kOhm): lvt 60/120 keeps it near 50 Ohm over 0.4 to 0.9 V at ss_cold
 xsel DX BX R10U R10UB VDD VSS int_banks_tgl wn=60 wp=120
 xpark DX VCMR R10UB R10U VDD VSS int_banks_tg wn=2 wp=4  ; low ranges: C46 bottom held at VCMR
+* C46 top: on TX on the 10 uA range; on the low ranges off the bank and parked on VREFR, so
+* that 46 pF do not hang from WE while the bank is online (their top, reset each period, took
+* C46*(V(INN)-VREFR) from the measured C4 every window, and V(INN) at a window's end follows Iw
+* while the slow low-range loop settles: gain errors of 10 to 30 % on 100 nA). Both ends sit at
+* about 0.40 V: NMOS. W = 40: about 40 Ohm in series with C46 on the 10 uA range (0.1 %).
+xmst TX46 R10U TX VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; C46 top to the bank top (10 uA range)
+xmsp TX46 R10UB VREFR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; C46 top parked on VREFR (low ranges); off, its far side is INN within mV
 * bank to OUTP: carries Iw, outside the Kelvin sample; 20/40 lvt about 100 Ohm (50 pF settles in ns)
 xon BX OUTP ON ONB VDD VSS int_banks_tgl wn=20 wp=40
 * reset: returns up to 12.5 pC; (100 + 150) Ohm x 50 pF = 12 ns, settled in a few hundred ns

@@ -25,7 +25,9 @@ DECK = r'''{name}: test-mode gain against external-current gain, {rname} range
 * period after e2, so the injector fires in [e3, e4]: DVALID fall 1 (e3) is XT with the
 * injector off, fall 2 (e4) with it on; XE1 and XE0 are read at fall 2.
 * Itest in the figure uses the corner's Ctest (the replica unit) and XT's measured VREFH - VREFL.
+* {null_txt}
 .param ecell = 0
+.param nullg = {nullg}
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
@@ -65,8 +67,13 @@ VVREFL0 vrefl0_s 0 0.40
 RVREFL0 vrefl0_s VREFL0 100
 VVREFH0 vrefh0_s 0 0.90
 RVREFH0 vrefh0_s VREFH0 100
-VVSET0 vset0_s 0 {{0.40 + ecell}}
+VVSET0 vset0_s vnull0_s {{0.40 + ecell}}
 RVSET0 vset0_s VSET0 100
+* XE0's baseline null, as XE1's (benches/inc/levels.inc; on with nullg)
+BNULLI0 nnull0 0 I = {{nullg}}*(v(IF0) - v(WE0))
+CNULL0 nnull0 0 1n
+RNULL0 nnull0 0 1e15 noisy=0
+BNULLV0 vnull0_s 0 V = v(nnull0)
 IIBIAS0 0 IBIAS0 2u
 XE0 WE0 RE0 CE0 VSET0 VREFL0 VREFH0 IBIAS0 VOUTP0 VOUTN0 CLK
 + ONA_L ONB_L PARK_L INJL0 R10U_L R1N_L GB1_L GB2_L GB3_L TESTL0 VDD 0 readout
@@ -129,6 +136,9 @@ def main():
                  clk_lines=("VCK ck_s 0 PULSE(0 {vdd} " + g(t0) + " 2n 2n " + g(T / 2 - 2e-9) + " "
                             + g(T) + ")\nRCK ck_s CLK 50"),
                  tmax={800e3: "50n", 100e3: "100n", 1e3: "2u"}[fs],
+                 nullg=("1u" if fs == 1e3 else "0"),
+                 null_txt=("XE1 and XE0 null their cells' baseline (nullg, benches/inc/levels.inc): on the 1 nA\n* range a millivolt of RE-to-WE error across Rct is a whole full scale." if fs == 1e3 else
+                           "No baseline null (nullg = 0): the cell's Rct current is far under this range's scale."),
                  t0_txt=g(t0 * 1e6) + " us", period_txt=g(T * 1e6) + " us")
         with open(f"benches/{name}.sp", "w") as fh:
             fh.write(DECK.format(**d))

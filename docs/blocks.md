@@ -37,25 +37,38 @@ comment "estimated wire load"; they go once the block is drawn.
 ## Switch timing (per period T; CLK from the bench, about 50 % duty)
 
 The CMFB phases: CMA while CLK is high (inside phi2), CMB while CLK is low (inside phi1),
-never overlapping.
+never overlapping. Times are after CLK crosses mid-supply, at tt (phasegen bench): a unit of the
+delay chain is about 0.5 ns; the order holds at every corner since every phase is a gate of
+delayed copies of CLK.
 
-CLK rising, in this order (nominal delays after the edge, typical corner):
+CLK rising, in this order:
 
-1. AZ off: the PGA's top plates open, the sample (about 0.3 ns)
-2. TAPx off the outgoing bank (about 0.5 ns)
-3. RSTy off: the incoming bank leaves reset (about 1.5 ns)
-4. ONx off: the outgoing bank leaves INN and OUTP (break, about 2.5 ns)
-5. ONy on: the incoming bank joins (make, about 4.5 ns); t_gap = (5) - (1), 2 to 4 ns
-6. injector fires, when INJ: IR off, ITN on, then IBH off, IBL on (about 5 to 6.5 ns)
-7. REF on: the PGA amplifies (phi2, about 7 ns); RSTx on for the outgoing bank (about 6.5 ns)
+1. AZ off: the PGA's top plates open, the sample (c0, about 0.7 ns)
+2. TAPx off the outgoing bank (c1)
+3. RSTy off: the incoming bank leaves reset (c2)
+4. ONx off: the outgoing bank leaves INN and OUTP (break, c3)
+5. ONy on: the incoming bank joins (make, c6); t_gap = (5) - (1), 2.7 ns at tt
+6. injector fires, when INJ: IBH off (c5), IR off (c6), ITN on (c7), IBL on (c8)
+7. RSTx on for the outgoing bank (c8); REF on: the PGA amplifies (phi2, c9)
 
 CLK falling: the PGA output is valid while CLK is high; the user samples it at CLK's falling
-edge, and phi2 is held for 20 ns after that edge (hold time). Then:
+edge (DVALID's), and phi2 is held about 20 ns after that edge (hold time). Then:
 
-1. injector top off INN (ITN off), bottom to VREFH (IBL off, IBH on), top to VREFR (IR on)
-2. REF off (20 ns after the edge)
-3. AZ on (21 ns)
-4. TAPy on the online bank (60 ns), after AZ has settled for at least 5 time constants (R4)
+1. injector top off INN (ITN off, c0), bottom off VREFL (IBL, c1), on VREFH (IBH, c5), top
+   to VREFR (IR on, c6)
+2. REF off (about 21 ns after the edge)
+3. AZ on (about 22 ns)
+4. TAPy on the online bank (about 75 ns), after AZ has settled for over 50 ns (R4)
 
-RST_N low (PARK): bank A online with its reset switches closed as well, so INN is held at VREFR
-and WE stays under control; bank B in reset.
+Park (RST_N low, or no bank selected by the logic): bank A online (ONA) with its reset level
+RSTA high as well; int_banks decodes ON and RST both high as the park and shorts the bank's
+plates with a T-switch, so the integrator is a follower and holds WE where it holds it while
+integrating; bank B in reset. phasegen takes "no bank selected" (ONA' and ONB' both low) as
+the park too, so WE is never left unheld, whatever the logic gives (R6).
+
+## Common-mode loops
+
+Both OTAs' switched-capacitor CMFBs set the output CM while clocked. Each OTA also has a CM
+keeper: a weak continuous-time loop (about 80 nA, output CM sensed through pseudo-resistors)
+into the CMFB node, so that the CM is defined at DC and with the clock stopped; it is a slow
+integral term under the switched-capacitor loop.

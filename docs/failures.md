@@ -61,6 +61,24 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   window) spilled into several windows: gain errors of tens of percent. Fix: the park keeps a
   bank in feedback with its plates shorted (int_banks, a T-switch), so the integrator is a
   follower at the same potential.
+- **RE far from its set point for tens of microseconds after the start.** chain10u, tt: at the
+  operating point the co-simulated logic gives all its levels low, so no bank was online and WE
+  was not held; the control amplifier then slewed RE (about 35 mV/us) through the whole run and
+  Cdl's charging current, several uA, went into the integrator. Fix: phasegen takes "no bank
+  selected" as the park of bank A (the integrator a follower holding WE); the macro then never
+  leaves WE unheld whatever its logic gives (R6), and the operating point is the park's.
+- **100 nA range gain off by 10 to 30 %.** chain100n and chain3, tt. Cause: on the low ranges
+  the deselected 46 pF section kept its top plate on the bank's top, so while the bank was online
+  it hung from WE to VCMR, and its top was reset to VREFR every period; each window it took
+  C46*(V(INN)-VREFR) from the measured C4, and V(INN) at the window's end follows Iw while the
+  slow low-range loop (feedback factor about 1.5 %) settles. Fix: on the low ranges C46's top
+  leaves the bank too (a switch on R10U, parked on VREFR when open).
+- **The 1 nA range saturated with the bench cell.** chain3, tt: both copies read about -1 V.
+  Cause: with Rct = 1 MOhm each millivolt of RE-to-WE error is a nanoampere, a whole full scale;
+  the control amplifier's systematic error is about 2 mV. Fix in the benches that read the 1 nA
+  range with the cell: a slow bench baseline null of VSET (as a user nulls the baseline); the
+  gain reads take two currents, and pstat measures the error untrimmed. The design's own answer
+  (an offset trim or auto-zero of the control loop, or a lower systematic error) is open.
 - **Current steps in the benches.** chain10u, test10u, tt: after a step of Iw the same Cdl charge
   (Iw*Rs plus the control loop's lag) spread over several windows. Fix: the benches give each
   analog copy a constant current and read them side by side from one sequencer (chain10u,
