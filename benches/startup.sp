@@ -37,8 +37,8 @@ meas tran vrefh find v(VREFH) at=56.7u
 meas tran vwe find v(WE) at=56.7u
 meas tran vre find v(RE) at=56.7u
 meas tran vset find v(VSET) at=56.7u
-meas tran icm find v(xdut.xro.outp,0) at=56.7u
-meas tran icmn find v(xdut.xro.outn,0) at=56.7u
+meas tran icm find v(xdut.xro.outp) at=56.7u
+meas tran icmn find v(xdut.xro.outn) at=56.7u
 meas tran pcp find v(VOUTP) at=56.7u
 meas tran pcn find v(VOUTN) at=56.7u
 let vcm0 = (vrefl + vrefh)/2

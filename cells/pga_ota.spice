@@ -130,8 +130,8 @@ xrp2 S S RPM RPM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=
 xrn1 OUTN OUTN RNM RNM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, OUTN side
 xrn2 S S RNM RNM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; its other half
 xmt T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; tail: W/L 1/24 of a 2 uA unit, about 80 nA
-xm1 D1 S T VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, sense side (weak inversion)
-xm2 CMFB VCM T VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, reference side: CM high pulls CMFB up
+xm1 D1 S T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, sense side (lvt, weak inversion: the tail keeps its headroom at ss, 0 C)
+xm2 CMFB VCM T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, reference side (lvt): CM high pulls CMFB up
 xmp1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror diode
 xmp2 CMFB D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror output into CMFB
 .ends pga_ota_cmk

@@ -96,7 +96,8 @@ meas tran von find vouttest when v(DVALID)=$&h fall=2
 meas tran vexthi find vout1 when v(DVALID)=$&h fall=2
 meas tran vextlo find vout0 when v(DVALID)=$&h fall=2
 meas tran t2 when v(DVALID)=$&h fall=2
-meas tran dvref avg v(VREFHT,VREFLT) from={tm0} to={tm1}
+let dvtest = v(VREFHT) - v(VREFLT)
+meas tran dvref avg dvtest from={tm0} to={tm1}
 if (icu < 0 & t2 > {tcheck})
   let cu = -icu/1e6
   echo "fs = {fs}"
