@@ -86,6 +86,25 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
 - **Benches slow in quiet stretches.** ngspice's `tran` step also caps the internal step, so a
   30 us reset took as many points as the clocked periods. Fix: an explicit maximum step.
 
+- **No operating point at ss_cold.** chain10u, intota, test benches, ss_cold: gmin and source
+  stepping fail and the transient operating point never settles once the CM keepers are in;
+  int_core without its keeper converges there. First cause found: the keeper's regular-threshold
+  NMOS pair had no tail headroom at 0 C (gates at 0.65 V); lvt devices mended that, and the
+  operating point still fails. Left: the pseudo-resistors' conduction at 0 C, or a keeper with a
+  sense that has a DC path. Open, listed in signoff/pending.
+- **VCM 45 to 47 mV high after start-up.** startup, tt and ff_hot: the integrator CMFB's 5 pF
+  switched capacitors are charged from VCM each period, and the VCM divider (high resistance,
+  20 pF of decoupling) is kicked by them while the output CM settles. Open: buffer VCM for the
+  CMFBs, or more decoupling.
+- **The leak bench stops in the co-simulation.** leak, ff_hot, 1 kHz: ngspice reports a time
+  reversal in the Icarus shim when it backs off a step after the logic has moved on. Open: a
+  smaller maximum step around the clock edges, or the Verilator route for that deck.
+- **The low ranges are slow.** chain100n, chain3, tt: with a 4 pF bank against about 210 pF on
+  WE, the integrator's feedback factor is about 2 % and its loop crosses over at tens of kHz
+  (GBW 1.75 MHz against a 6 MHz target), so the kicks of the bank swap and of the PGA taps (16 pF
+  at x16) have not settled at a window's end: 100 nA reads -5 % at x2 and -34 % at x16. Open:
+  a faster integrator OTA on the low ranges.
+
 ## Analog blocks (first cut)
 
 - **PMOS bias devices without headroom.** bias, ctrl_amp, re_buf benches, tt: pfet_01v8
