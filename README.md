@@ -37,44 +37,48 @@ Blocks, ports and the switch order: `docs/blocks.md`. The review of the plan and
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), simulated by `signoff` (`signoff sim
-signoff/fathomreadout.toml BENCH --corner C`, or the `signoff run` of 2026-12-23 06:04 UTC
-where marked *) on the commits of 2026-12-23. `make test` reruns them all; its table is
-`build/signoff/fathomreadout/spec/table.md`. Unmet rows stand in `signoff/pending` with their
-reasons. ss_cold: the whole chain finds no operating point there yet (the CM keepers'
-pseudo-resistors barely conduct at 0 C), so chain rows have no ss_cold figure.
+From `signoff run signoff/fathomreadout.toml` in CI's `.ci/run` on a clean clone of commit
+d16f7f1 (2026-12-23, 06:59 UTC, 30 min): every figure is from the schematic (no block is drawn
+yet); `make test` remakes the table in `build/signoff/fathomreadout/spec/table.md`. The verdict
+is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with its reason. "no op": the
+whole chain finds no operating point at ss_cold yet (the CM keepers' pseudo-resistors barely
+conduct at 0 C).
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| gain_10u, 10 uA gain vs equation (1) | +-3 % | -1.93 % | no op | -1.07 % | chain10u | open (ss_cold; not extracted) |
+| gain_10u, 10 uA gain vs equation (1) | +-3 % | -1.90 % | no op | -1.12 % | chain10u | open (ss_cold; not extracted) |
 | int_ota_dc_gain | >= 70 dB | 80.2 dB | no op | 74.8 dB | intota | open (ss_cold) |
 | we_leakage, 70 C fast | <= 20 pA | | | not measured | leak | open (co-simulation stops) |
-| re_we_error, mean +- 3 sigma, 30 samples | +-10 mV | 9.77 mV * | | | pstat | met |
-| test_gain_10u | +-1 % | see pending | no op | | test10u | open |
-| test_gain_100n | +-1 % | see pending | no op | | test100n | open |
-| test_gain_1n | +-1 % | see pending | no op | | test1n | open |
-| noise_1n (estimate from .noise and kT/C) | <= 1 pA | 15.1 pA * | | 16.2 pA * | noise1n | open |
-| power at 1.8 V | <= 1 mW | 0.78 mW * | | | power | met |
+| re_we_error, mean +- 3 sigma, 30 samples | +-10 mV | +8.91 / -4.70 mV | | | pstat | met |
+| test_gain_10u | +-1 % | +1092 % | no op | -123 % | test10u | open |
+| test_gain_100n | +-1 % | -20.5 % | no op | +135 % | test100n | open |
+| test_gain_1n | +-1 % | not measured | no op | -94.5 % | test1n | open |
+| noise_1n (estimate from .noise and kT/C) | <= 1 pA | 15.2 pA | timed out | 16.3 pA | noise1n | open |
+| power at 1.8 V | <= 1 mW | 0.779 mW | | | power | met |
 | model_gain_10u | +-1 % | | | | model | not built |
-| chain_tt, all three ranges | +-3 % | +79 % (10 uA -1.9, 100 nA +79, 1 nA -40) | | | chain3 | open |
-| chain_100n (worst of x2, x16) | +-3 % | -34 % (x2 -5.2) | no op | -55 % (x2 +0.6) | chain100n | open |
-| pm_integrator | >= 45 deg | 62.2 | 63.3 | 59.8 * | stabint | met |
-| pm_integrator_cm | >= 45 deg | 52.6 | 53.8 | 50.1 * | stabint | met |
-| pm_pga | >= 45 deg | 84.9 * | 81.9 * | 84.6 * | stabpga | met |
-| pm_pga_cm | >= 45 deg | 87.4 * | 87.6 * | 87.3 * | stabpga | met |
-| pm_potentiostat | >= 45 deg | 79.9 * | 81.2 * | 78.7 * | stabpstat | met |
-| pm_re_buffer | >= 45 deg | 62.8 * | 66.1 * | 58.2 * | stabrebuf | met |
-| startup | 1 | 0 (VCM 47 mV high) | | 0 (45 mV) | startup | open |
+| chain_tt, all three ranges | +-3 % | +80.1 % (10 uA -2.0, 100 nA +80.1, 1 nA -39.7) | | | chain3 | open |
+| chain_100n (worst of x2, x16) | +-3 % | -32.1 % (x2 -5.2) | no op | -59.0 % (x2 +0.6) | chain100n | open |
+| pm_integrator | >= 45 deg | 62.2 | 63.3 | 59.7 | stabint | met |
+| pm_integrator_cm | >= 45 deg | 52.6 | 53.8 | 50.2 | stabint | met |
+| pm_pga | >= 45 deg | 84.9 | 81.9 | 84.6 | stabpga | met |
+| pm_pga_cm | >= 45 deg | 87.4 | 87.6 | 87.3 | stabpga | met |
+| pm_potentiostat | >= 45 deg | 79.9 | 81.2 | 78.7 | stabpstat | met |
+| pm_re_buffer | >= 45 deg | 62.8 | 66.1 | 58.2 | stabrebuf | met |
+| startup | 1 | 0 (VCM 47 mV high) | not measured | 0 (VCM 29 mV high) | startup | open |
 | seq_bench, failures | 0 | 0 | | | seqbench | met |
 | seq_reset, unknown outputs | 0 | 0 | | | seqreset | met |
-| seq_route, violations | 0 | 0 * | | | seqflow | met |
-| seq_slack_slow / _fast, 5 % derate | >= 0 ns | +0.79 / +0.23 ns * | | | seqflow | met |
+| seq_route, violations | 0 | 0 | | | seqflow | met |
+| seq_slack_slow / _fast, 5 % derate | >= 0 ns | +0.786 / +0.225 ns | | | seqflow | met |
+
+Project rows (phasegen order, t_gap 2.0 to 4.0 ns, phi2 hold 16 to 35 ns, and the margin
+measurements' own checks) are met.
 
 The 10 uA range works as designed: +10 uA and -10 uA read +0.490 V and -0.492 V against
 +-0.500 V (chain10u, tt). The low ranges do not yet: the integrator OTA (1.75 MHz with its load)
 is too slow for a feedback factor of about 2 %, so the kicks of the bank swap and of the PGA's
-taps have not settled at the end of a window. The noise misses by a factor of 15: the
-potentiostat's noise reaches WE through the cell's Rct below about 800 Hz.
+taps have not settled at the end of a window. The test-mode benches' figures show that their
+production-test copy is not working yet. The noise misses by a factor of 15: the potentiostat's
+noise reaches WE through the cell's Rct below about 800 Hz.
 
 ## Use
 
