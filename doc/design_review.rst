@@ -52,5 +52,5 @@ buffers this alone can exceed the 0.1 fC budgeted.
 In the design: ``benches/noise1n.sp`` also runs .noise in the bank-reset and phi2 states and
 refers their sampled noise to the input through Cint, added by root-sum-square
 (``tools/readout_meas.py``). The sampled terms it adds are small (0.37 fC from the reset,
-0.56 fC in phi2, at tt); the estimate, 15.1 pA at tt, misses the limit through the
+0.56 fC in phi2, at tt); the estimate, 15.2 pA at tt, misses the limit through the
 potentiostat's noise (``signoff/pending``). Status: fixed in the bench; the row is open.
