@@ -105,6 +105,10 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   at x16) have not settled at a window's end: 100 nA reads -5 % at x2 and -34 % at x16. Open:
   a faster integrator OTA on the low ranges.
 
+- **CI refused an accepted verdict.** .ci/run, second clean-clone run: `signoff run` ended
+  SIGNOFF OPEN, but the script compared the whole last line with "SIGNOFF OPEN", and the line
+  goes on with the counts. Fix: match the verdict's first words.
+
 ## Analog blocks (first cut)
 
 - **PMOS bias devices without headroom.** bias, ctrl_amp, re_buf benches, tt: pfet_01v8
