@@ -37,10 +37,11 @@ Blocks, ports and the switch order: `docs/blocks.md`. The review of the plan and
 
 ## Results
 
-From `signoff run signoff/fathomreadout.toml` in CI's `.ci/run` on a clean clone of commit
-d16f7f1 (2026-12-23, 06:59 UTC, 30 min): every figure is from the schematic (no block is drawn
-yet); `make test` remakes the table in `build/signoff/fathomreadout/spec/table.md`. The verdict
-is SIGNOFF OPEN: every unmet row stands in `signoff/pending` with its reason. "no op": the
+From `signoff run signoff/fathomreadout.toml` in `.ci/run` on a clean clone of commit 3dea4c2
+(2026-12-23, 07:37 UTC, 20 min), which ended SIGNOFF OPEN: every unmet row stands in
+`signoff/pending` with its reason. Every figure is from the schematic (no block is drawn yet).
+An earlier run on d16f7f1 gave the same figures. `make test` remakes the table in
+`build/signoff/fathomreadout/spec/table.md`. "no op": the
 whole chain finds no operating point at ss_cold yet (the CM keepers' pseudo-resistors barely
 conduct at 0 C).
 
