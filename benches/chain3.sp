@@ -2,14 +2,17 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 * One sequencer (d_cosim) and two copies of the analog macro (every block as transistors) that
 * share its levels, each with its own Randles cell and bench sources: XP carries +FS/2 of the
 * range in use, XM -FS/2 (one Icarus simulation serves one ngspice run, hence one sequencer).
-* The currents change with the range, while the sequencer discards three samples, so each cell
-* and control loop has settled before a window is read. Each copy nulls its cell's baseline
+* The currents change with the range, and each range is read on windows in steady state,
+* late in its segment: the control amplifier's WE sense is low-passed at 5 kHz (32 us), so
+* after a range change the cell's interface takes several of its time constants to settle
+* (R15, R17); the window before each read is printed too. Each copy nulls its cell's baseline
 * (nullg, benches/inc/levels.inc): on the 1 nA range a millivolt of RE-to-WE error across Rct
 * is a whole full scale.
-* The bench clock changes with the range (benches/inc/chain3_clk.inc, generated): 4 periods at
-* 800 kHz from 18 us (RANGE 0, 10 uA), 4 at 100 kHz from 25 us (RANGE 1, 100 nA), 4 at 1 kHz
-* from 80 us (RANGE 2, 1 nA), all at x2. The fourth edge of each segment (e3) gives its first
-* valid sample, read where DVALID falls: fall 1 (10 uA), 2 (100 nA), 3 (1 nA).
+* The bench clock changes with the range (benches/inc/chain3_clk.inc, generated): 16 periods at
+* 800 kHz from 18 us (RANGE 0, 10 uA), 20 at 100 kHz from 40 us (RANGE 1, 100 nA), 4 at 1 kHz
+* from 250 us (RANGE 2, 1 nA), all at x2. The fourth edge of each segment gives its first valid
+* sample; reads where DVALID falls: 13 (10 uA, the segment's last window; 12 before it), 30
+* (100 nA, its last; 29 before it), 31 (1 nA, the first valid window, 1 ms long).
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
 * takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
 * macros hold WE with their integrators as followers while the control loops and the cells
@@ -25,20 +28,20 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 VDD VDD 0 {vdd}
 RCK CK_s CLK 50
 VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
-* RANGE: 0 until 22.6 us, 1 until 60.5 us, then 2
-VR1 RANGE1 0 PWL(0 0 60.5u 0 60.502u {vdd})
-VR0 RANGE0 0 PWL(0 0 22.6u 0 22.602u {vdd} 60.5u {vdd} 60.502u 0)
+* RANGE: 0 until 38.6 us, 1 until 240.5 us, then 2
+VR1 RANGE1 0 PWL(0 0 240.5u 0 240.502u {vdd})
+VR0 RANGE0 0 PWL(0 0 38.6u 0 38.602u {vdd} 240.5u {vdd} 240.502u 0)
 VG1 GAIN1 0 0
 VG0 GAIN0 0 0
 VTS TEST 0 0
 VIJ INJ 0 0
 XSEQ CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L DVALID OVRF VDD 0 seqlogic
-* XP: +5 uA, +50 nA from 22.6 us, +0.5 nA from 60.5 us (50 ns ramps)
+* XP: +5 uA, +50 nA from 38.6 us, +0.5 nA from 240.5 us (50 ns ramps)
 XP WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
 XCELL CE RE WE IF randles
-IW WE IF PWL(0 0 1u 0 2u 5u 22.6u 5u 22.65u 50n 60.5u 50n 60.55u 0.5n)
+IW WE IF PWL(0 0 1u 0 2u 5u 38.6u 5u 38.65u 50n 240.5u 50n 240.55u 0.5n)
 * XM: the negative currents, its own levels and ADC load
 VVREFLM vreflm_s 0 0.40
 RVREFLM vreflm_s VREFLM 100
@@ -55,25 +58,31 @@ IIBIASM 0 IBIASM 2u
 XM WEM REM CEM VSETM VREFLM VREFHM IBIASM VOUTPM VOUTNM CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
 XCELLM CEM REM WEM IFM randles
-IWM WEM IFM PWL(0 0 1u 0 2u -5u 22.6u -5u 22.65u -50n 60.5u -50n 60.55u -0.5n)
+IWM WEM IFM PWL(0 0 1u 0 2u -5u 38.6u -5u 38.65u -50n 240.5u -50n 240.55u -0.5n)
 CADCPM VOUTPM 0 2p
 CADCNM VOUTNM 0 2p
 .save v(VDD) v(VOUTP) v(VOUTN) v(VOUTPM) v(VOUTNM) v(DVALID) v(WE) v(WEM) i(VCU)
 .control
-tran 2n 3.6m 0 1u
+tran 2n 3.76m 0 1u
 let vsup = vecmax(v(VDD))
 let h = vsup/2
 let vout = v(VOUTP) - v(VOUTN)
 let voutm = v(VOUTPM) - v(VOUTNM)
 meas tran icu avg i(VCU) from=300n to=1000n
-meas tran v1 find vout when v(DVALID)=$&h fall=1
-meas tran m1 find voutm when v(DVALID)=$&h fall=1
-meas tran v2 find vout when v(DVALID)=$&h fall=2
-meas tran m2 find voutm when v(DVALID)=$&h fall=2
-meas tran v3 find vout when v(DVALID)=$&h fall=3
-meas tran m3 find voutm when v(DVALID)=$&h fall=3
-meas tran t3 when v(DVALID)=$&h fall=3
-if (icu < 0 & t3 > 3.5m)
+meas tran v1 find vout when v(DVALID)=$&h fall=13
+meas tran m1 find voutm when v(DVALID)=$&h fall=13
+meas tran v1b find vout when v(DVALID)=$&h fall=12
+meas tran m1b find voutm when v(DVALID)=$&h fall=12
+meas tran v2 find vout when v(DVALID)=$&h fall=30
+meas tran m2 find voutm when v(DVALID)=$&h fall=30
+meas tran v2b find vout when v(DVALID)=$&h fall=29
+meas tran m2b find voutm when v(DVALID)=$&h fall=29
+meas tran v3 find vout when v(DVALID)=$&h fall=31
+meas tran m3 find voutm when v(DVALID)=$&h fall=31
+meas tran t3 when v(DVALID)=$&h fall=31
+meas tran t1 when v(DVALID)=$&h fall=13
+meas tran t2 when v(DVALID)=$&h fall=30
+if (icu < 0 & t1 > 36u & t1 < 39u & t2 > 230u & t2 < 240u & t3 > 3.7m)
   let cu = -icu/1e6
   let c50 = 50*cu
   let c4 = 4*cu
@@ -86,6 +95,8 @@ if (icu < 0 & t3 > 3.5m)
   echo "i_lo_10u = -5e-06"
   echo "v_hi_10u = $&v1"
   echo "v_lo_10u = $&m1"
+  echo "v_hi_10u_before = $&v1b"
+  echo "v_lo_10u_before = $&m1b"
   echo "fs_100n = 100000"
   echo "cint_100n = $&c4"
   echo "cin_100n = $&c2"
@@ -94,6 +105,8 @@ if (icu < 0 & t3 > 3.5m)
   echo "i_lo_100n = -5e-08"
   echo "v_hi_100n = $&v2"
   echo "v_lo_100n = $&m2"
+  echo "v_hi_100n_before = $&v2b"
+  echo "v_lo_100n_before = $&m2b"
   echo "fs_1n = 1000"
   echo "cint_1n = $&c4"
   echo "cin_1n = $&c2"

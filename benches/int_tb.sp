@@ -4,12 +4,14 @@ int_tb: integrator (int_core + int_banks) alone, 10 uA range at 800 kHz, Iw = 10
 * VCMR - VREFR) to the moment its taps open (the sample), in the third window (bank A's second turn);
 * bank_err_pct = 100 * (dv / (Iw * Tint / 50 pF) - 1), Tint = T - t_gap, t_gap = 4.5 ns - 0.3 ns.
 * Nominal 50 pF: at ss_cold and ff_hot the MIM corner (about +-11 %) shows in the figure.
-* Timing (docs/blocks.md, typical delays) from bench pulses with 1 ns edges standing for phasegen:
+* Timing (doc/blocks.md, typical delays) from bench pulses with 1 ns edges standing for phasegen:
 * CLK rising at n*T: TAPx off +0.5 ns, RSTy off +1.5 ns, ONx off +2.5 ns, ONy on +4.5 ns, RSTx on +6.5 ns;
 * CLK falling (T/2): TAPy on +60 ns. SC-CMFB: CMA in the first half, CMB in the second, 10 ns apart.
 * No injection (ITN low, injector top held at VREFR). DC start: bench servos through 1e12 H (OUTP
 * 0.25 V above INN; CMFB node at VBN + CM - VCM) set the op with both banks in reset; they carry no
 * current in the transient (1e12 H). Iw steps from 0 to 10 uA at 1 ns, after the op.
+* Also printed: out_diff_v and out_cm_dev_mv, the outputs' difference and their CM less VCM at the
+* end of that window (full scale, 0.25 V on the bank), 0.5 ns before the swap.
 
 .param vrefl=0.40 vcm=0.65 T=1.25u iw=10u
 .param tgap=4.2n cbank=50p
@@ -36,8 +38,8 @@ Vtapb tapb 0 pulse(0 {vdd} {1.5*T+60n} 1n 1n {T/2-60.5n} {2*T})
 Vcma cma 0 pulse(0 {vdd} 10n 1n 1n {T/2-22n} {T})
 Vcmb cmb 0 pulse(0 {vdd} {T/2+10n} 1n 1n {T/2-22n} {T})
 
-xdut inp inn outp outn ta tb ti vcm ib ona onb itn cma cmb vdd vss int_core
-xbk outp outn ta tb tp tn vcmr vrefr ona onb rsta rstb tapa tapb r10u r1n vdd vss int_banks
+xdut inp inn outp outn ta tb ti vcm vcmr ib ona onb itn cma cmb vdd vss int_core  ; SC-CMFB refreshed from VCMR, as in readout
+xbk outp outn ta tb tp tn vcmr vrefr ona onb rsta rstb tapa tapb vss r10u r1n vdd vss int_banks
 * next stages and the cell
 Cinj ti vrefr 1p               ; bench: injector Ctest, its bottom on a reference
 Rir ti vrefr 1k                ; bench: injector top held at VREFR (IR)
@@ -70,6 +72,11 @@ meas tran vs find vba at=2.5015e-6
 meas tran ve find vba at=3.7505e-6
 meas tran innmin min vinn from=2.5e-6 to=3.75e-6
 meas tran innmax max vinn from=2.5e-6 to=3.75e-6
+* output CM at full scale: the end of the window, 0.5 ns before the swap (R16)
+let vop = -1
+let von = -1
+meas tran vop find v(outp) at=3.7495e-6
+meas tran von find v(outn) at=3.7495e-6
 if (vs > 0) & (ve > 0)
   let dv = ve - vs
   let dvx = 10u*(1.25u - 4.2n)/50p
@@ -78,6 +85,15 @@ if (vs > 0) & (ve > 0)
   echo "info: bank A reset level $&vs V, end $&ve V, change $&dv V against $&dvx V"
   echo "bank_err_pct = $&bank_err_pct"
   echo "inn_pp_mv = $&inn_pp_mv"
+  if (vop > 0) & (von > 0)
+    let out_diff_v = vop - von
+    let out_cm_dev_mv = 1000*((vop + von)/2 - 0.65)
+    echo "info: at the end of the window OUTP $&vop V, OUTN $&von V"
+    echo "out_diff_v = $&out_diff_v"
+    echo "out_cm_dev_mv = $&out_cm_dev_mv"
+  else
+    echo "error: output CM not measured"
+  end
 else
   echo "error: bank voltage not measured"
 end

@@ -32,8 +32,8 @@ Vcma cma 0 {vdd}
 Vcmb cmb 0 0
 Voff off 0 0
 
-xdut inp inn outp outn ta tb ti vcm ib off off off cma cmb vdd vss int_core
-xbk outp outn ntop tb tp tn vcmr vrefr ona onb rsta rstb tapa tapb r10u r1n vdd vss int_banks
+xdut inp inn outp outn ta tb ti vcm vcm ib off off off cma cmb vdd vss int_core
+xbk outp outn ntop tb tp tn vcmr vrefr ona onb rsta rstb tapa tapb vss r10u r1n vdd vss int_banks
 Cti ti vss 1p                  ; bench: the injector's 1 pF top plate, parked
 Rti ti vrefr 1k                ; bench: the injector's top plate held at VREFR
 Cpga_p tp vrefr 2p             ; bench: PGA Cin (x2) from the P tap to its virtual ground

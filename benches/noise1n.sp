@@ -5,7 +5,7 @@ noise1n: input-referred noise on the 1 nA range (an estimate from .noise and kT/
 * The whole analog top (cells/readout.spice) with the Randles bench cell, its resistors
 * noiseless (rnoisy=0: the row excludes the cell's resistor noise), the control loop closed,
 * on the 1 nA range: fs = 1 kHz, bank C4 = 4 pF online, PGA x2 (Cin 2 pF, Cf 1 pF a side),
-* R1N high (band-limit load on the integrator outputs, switched Miller cap in ctrl_amp), R10U
+* R1N high (band-limit load on the integrator outputs; ctrl_amp's WE-sense pair off), R10U
 * low (each bank's 46 pF hangs from its top plate to VCMR). The sequencer's levels and CLK are
 * DC bench sources; two switch states are solved in turn (alter, then a new operating point):
 *   state 1, CLK low, taps on (phi1): bank A online and integrating, PGA auto-zeroing with its
@@ -14,8 +14,8 @@ noise1n: input-referred noise on the 1 nA range (an estimate from .noise and kT/
 *       |2 sin(pi f T)|^2 (correlated double sampling over one period) -> q_int.
 *     Run B: output V(bank B bottom) - V(bank B top), just before B leaves reset: what the
 *       buffers and switches freeze on it, the whole band -> q_reset (kT/C and buffer excess).
-*   state 3, CLK high (phi2): bank B online, bank A in reset, PGA bottom plates on VCMR/VREFR,
-*     taps off. Run C: output V(VOUTP) - V(VOUTN), the whole band, referred to the bank by
+*   state 3, CLK high (phi2): bank A online (the banks are alike), bank B in reset, PGA bottom
+*     plates on VCMR/VREFR, taps off. Run C: output V(VOUTP) - V(VOUTN), the whole band, referred to the bank by
 *     Cf/Cin -> q_phi2 (PGA OTA and reference buffers in the sample the user takes).
 * kT/C of the PGA's sampling at the opening of AZ (kT/Cin a side) is added by the post script,
 * at the corner's temperature; it rests on the unit capacitance measured here (AC on the
@@ -64,7 +64,7 @@ VNIN nin 0 dc 0 ac 1
 RNIN nin 0 1k noisy=0
 * ---- bench-only DC servos, 1e14 H (see the head of the deck)
 * (1) the online bank holds its reset charge, VCM - VREFL = 0.25 V (Iw = 0): OUTP to WE
-*     across whichever bank is online (A in state 1, B in state 3)
+*     across whichever bank is online (A in both states)
 VSB nsb WE 0.25
 LSB nsb XRO.OUTP 1e14
 * (2), (3) the OTAs' SC-CMFB nodes need no servo: each OTA's CM keeper (a weak continuous-time
@@ -78,6 +78,13 @@ LXN VOUTN XRO.XN 1e14
 * .nodeset (tt values; supply-near nodes relative to vdd): Newton fails from the default start
 * with the servos in place, gmin stepping and source stepping fail, and the transient op that
 * ngspice falls back to never settles through 1e14 H (it left the integrator at the rail)
+* phasegen latches its bank, park and injector levels only inside the break window of a rising
+* edge (R19), which a DC run never has. Bench: 1 kOhm from each latch output to the level it
+* would hold (bank A, no park, no injector) picks that state; in it no current flows in them.
+RLA XRO.XPG.ONA_D VDD 1k noisy=0
+RLB XRO.XPG.ONB_D 0 1k noisy=0
+RLP XRO.XPG.PARK_D 0 1k noisy=0
+RLI XRO.XPG.INJ_D 0 1k noisy=0
 .nodeset v(we)=0.40 v(re)=0.404 v(ce)=0.404 v(if)=0.404 v(xcell.sol)=0.404
 + v(xro.outp)=0.65 v(xro.outn)=0.648 v(xro.ta)=0.40 v(xro.tn)=0.40 v(xro.tp)=0.65
 + v(xro.xint.cmfb)=0.708 v(xro.xint.xota.fp)=0.303 v(xro.xint.xota.fn)=0.303
@@ -134,7 +141,8 @@ if abs(bbe) > 5
   echo "ERROR: state 1: bank B is not held at its reset level"
   let nfail = nfail + 1
 end
-if v(xro.az) < hs | v(xro.ref) > hs | v(xro.tapa) < hs | v(xro.rstb) < hs | v(xro.rsta) > hs | v(xro.ona) < hs | v(xro.onb) > hs | v(xro.r1n) < hs | v(xro.r10u) > hs | v(xro.cmb) < hs
+echo "state 1 levels: latches $&v(xro.xpg.ona_d) $&v(xro.xpg.onb_d) $&v(xro.xpg.park_d) $&v(xro.xpg.inj_d) park_e $&v(xro.xpg.park_e) pre $&v(xro.pre) az $&v(xro.az) ref $&v(xro.ref) tapa $&v(xro.tapa) rstb $&v(xro.rstb) rsta $&v(xro.rsta) ona $&v(xro.ona) onb $&v(xro.onb) r1n $&v(xro.r1n) r10u $&v(xro.r10u) cmb $&v(xro.cmb)"
+if v(xro.pre) > hs | v(xro.az) < hs | v(xro.ref) > hs | v(xro.tapa) < hs | v(xro.rstb) < hs | v(xro.rsta) > hs | v(xro.ona) < hs | v(xro.onb) > hs | v(xro.r1n) < hs | v(xro.r10u) > hs | v(xro.cmb) < hs
   echo "ERROR: state 1: a switch level is not in phi1 with bank A online, B in reset"
   let nfail = nfail + 1
 end
@@ -158,8 +166,6 @@ wrdata noise1n_reset.txt psd
 echo "npts_reset = $&npts"
 * ---------------------------------------------------------------- state 3: CLK high, phi2
 alter vclk dc = $vsupv
-alter vona dc = 0
-alter vonb dc = $vsupv
 op
 let nfail = 0
 let hs = v(vdd)/2
@@ -181,8 +187,8 @@ if abs(wee) > 5 | abs(pod) > 20
   echo "ERROR: state 3: WE not at VREFL, or the PGA output not near zero"
   let nfail = nfail + 1
 end
-if aze > hs | rfe < hs | v(xro.tapa) > hs | v(xro.tapb) > hs | v(xro.rsta) < hs | v(xro.rstb) > hs | v(xro.onb) < hs | v(xro.ona) > hs | v(xro.cma) < hs
-  echo "ERROR: state 3: a switch level is not in phi2 with bank B online, A in reset"
+if aze > hs | rfe < hs | v(xro.tapa) > hs | v(xro.tapb) > hs | v(xro.rstb) < hs | v(xro.rsta) > hs | v(xro.ona) < hs | v(xro.onb) > hs | v(xro.cma) < hs | v(xro.pre) > hs
+  echo "ERROR: state 3: a switch level is not in phi2 with bank A online, B in reset"
   let nfail = nfail + 1
 end
 if nfail > 0

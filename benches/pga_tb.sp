@@ -9,6 +9,8 @@ pga_tb: PGA transient, x2 at 800 kHz and x16 at 100 kHz, +-full scale, gain erro
 * Vout = V(OUTP) - V(OUTN) at CLK's falling edge (end of phi2, where the ADC samples) and
 * Vexp = (Cin/Cf) * ((V(TN) - V(VREFR)) - (V(TP) - V(VCMR))), TP/TN at the sample (AZ opening,
 * 0.3 ns after CLK rises), VCMR/VREFR at the end of phi2, all at the pga_sc pins.
+* Also cm_dev_x2_mv, cm_dev_x16_mv: the outputs' CM less VCM at the same instants (full scale),
+* the larger of the two samples.
 .options reltol=1e-4
 vdd vdd 0 {vdd}
 * bench: the bank's Kelvin tap switch, about 1 kOhm on
@@ -50,7 +52,7 @@ vcma_a cma_a 0 pulse(0 {vdd} 633n 1n 1n 634n 1250n)
 vcmb_a cmb_a 0 pulse({vdd} 0 622n 1n 1n 648n 1250n)
 * gain select, static
 vgb_a gb_a 0 0
-xota_a xp_a xn_a outp_a outn_a vcm_a ib_a cma_a cmb_a vdd 0 pga_ota
+xota_a xp_a xn_a outp_a outn_a vcm_a vcmr_a ib_a cma_a cmb_a vdd 0 pga_ota
 xsc_a tp_a tn_a xp_a xn_a outp_a outn_a vcmr_a vrefr_a az_a ref_a
 + gb_a gb_a gb_a vdd 0 pga_sc
 * bench: the off-macro ADC's sampling input, 2 pF per side
@@ -98,7 +100,7 @@ vcma_b cma_b 0 pulse(0 {vdd} 5008n 1n 1n 5009n 10000n)
 vcmb_b cmb_b 0 pulse({vdd} 0 4997n 1n 1n 5023n 10000n)
 * gain select, static
 vgb_b gb_b 0 {vdd}
-xota_b xp_b xn_b outp_b outn_b vcm_b ib_b cma_b cmb_b vdd 0 pga_ota
+xota_b xp_b xn_b outp_b outn_b vcm_b vcmr_b ib_b cma_b cmb_b vdd 0 pga_ota
 xsc_b tp_b tn_b xp_b xn_b outp_b outn_b vcmr_b vrefr_b az_b ref_b
 + gb_b gb_b gb_b vdd 0 pga_sc
 * bench: the off-macro ADC's sampling input, 2 pF per side
@@ -178,5 +180,35 @@ let erra = 100*((voa1-voa2)/(vea1-vea2)-1)
 let errb = 100*((vob1-vob2)/(veb1-veb2)-1)
 echo "err_x2_pct = $&erra"
 echo "err_x16_pct = $&errb"
+* output CM at the ends of the measured phi2 (full scale, R16): the larger deviation from VCM
+let cmd = v(outp_a) + v(outn_a)
+let cmdb = v(outp_b) + v(outn_b)
+let ca1 = bad
+let ca2 = bad
+let cb1 = bad
+let cb2 = bad
+meas tran ca1 find cmd at=6.25u
+meas tran ca2 find cmd at=7.5u
+meas tran cb1 find cmdb at=40u
+meas tran cb2 find cmdb at=50u
+if abs(ca1)+abs(ca2)+abs(cb1)+abs(cb2) > 1e29
+  echo "ERROR: an output CM measure failed; no figure printed"
+  quit 1
+end
+let da1 = 1000*(ca1/2 - 0.65)
+let da2 = 1000*(ca2/2 - 0.65)
+let db1 = 1000*(cb1/2 - 0.65)
+let db2 = 1000*(cb2/2 - 0.65)
+echo "info: output CM less VCM, x2 $&da1 $&da2 mV, x16 $&db1 $&db2 mV"
+let cmx2 = da1
+if abs(da2) > abs(da1)
+  let cmx2 = da2
+end
+let cmx16 = db1
+if abs(db2) > abs(db1)
+  let cmx16 = db2
+end
+echo "cm_dev_x2_mv = $&cmx2"
+echo "cm_dev_x16_mv = $&cmx16"
 .endc
 .end

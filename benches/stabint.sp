@@ -2,7 +2,8 @@ stabint: integrator loop phase margins (differential loop over four ranges and m
 * Loop gain T of each loop at its frozen switch state, by Middlebrook's double injection at the
 * loop's break point: run 1, a series voltage probe Vi: Tv = -V(return)/V(forward); run 2, a shunt
 * current probe Ii into the forward node: Ti = -I(Vi)/(I(Vi) + Ii); T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* pm_deg = 180 + phase(T) at the falls of |T| through 1 (first and last, the worse); a loop whose |T|
+* pm_deg = 180 - |phase(T)|, phase in (-180, 180], at the falls of |T| through 1 (first and last, the
+* worse; the keeper's integral term made the unwrapped phase start a turn away); a loop whose |T|
 * never falls through 1 prints no margin and the deck prints no figure (the code is checked in
 * stabint_check.sp). With the cell, |T| is below 1 at 1 Hz (Rct), rises through 1 and falls again.
 * Differential loop: break on the wire from int_core's OUTP to int_banks' OUTP (the only path of the
@@ -11,7 +12,7 @@ stabint: integrator loop phase margins (differential loop over four ranges and m
 *   2  10 uA with the cell, Iw = 10 uA, taps x2 (2 pF)
 *   3  100 nA with the cell: 4 pF bank (C46 on VCMR), taps x16 (16 pF), Iw = 100 nA
 *   4  1 nA with the cell: as 3 with the band-limit load (R1N), Iw = 1 nA
-* CMFB loop: built from int_core's own subcircuits (int_core_ota, int_core_cmfb, int_core_sw), which
+* CMFB loop: built from int_core's own subcircuits (int_core_ota, int_core_cmfb, int_core_cmk, int_core_sw), which
 * int_core wires the same way, so that the break can sit at the gate of the controlled sinks:
 *   5  10 uA test-mode load, CMFB frozen in CMA (Cc alone)   6  same, frozen in CMB (Cs across Cc)
 *   7  1 nA load with the band-limit load, CMB
@@ -38,8 +39,8 @@ Rvcmr1 nvcmr1 vcmr1 20      ; bench: buffer output impedance
 Vvrefr1 nvrefr1 0 {vrefl}   ; bench: VREFR class-AB buffer
 Rvrefr1 nvrefr1 vrefr1 20   ; bench: buffer output impedance
 Ib1 vdd ib1 2u                ; bench: 2 uA bias into IB
-xdut1 inp1 inn1 a1 outn1 ta1 tb1 ti1 vcm ib1 hi lo hi hi lo vdd vss int_core
-xbk1 b1 outn1 ta1 tb1 tp1 tn1 vcmr1 vrefr1 hi lo lo hi hi lo hi lo vdd vss int_banks
+xdut1 inp1 inn1 a1 outn1 ta1 tb1 ti1 vcm vcm ib1 hi lo hi hi lo vdd vss int_core
+xbk1 b1 outn1 ta1 tb1 tp1 tn1 vcmr1 vrefr1 hi lo lo hi hi lo lo hi lo vdd vss int_banks
 Vi1 a1 b1 dc 0 ac {vm}   ; probe: series voltage injection (return -> forward)
 Ii1 0 b1 dc 0 ac {im}       ; probe: shunt current injection into the forward node
 Cinj1 ti1 vrefr1 1p        ; bench: injector Ctest (bottom on a reference: AC ground)
@@ -60,8 +61,8 @@ Rvcmr2 nvcmr2 vcmr2 20      ; bench: buffer output impedance
 Vvrefr2 nvrefr2 0 {vrefl}   ; bench: VREFR class-AB buffer
 Rvrefr2 nvrefr2 vrefr2 20   ; bench: buffer output impedance
 Ib2 vdd ib2 2u                ; bench: 2 uA bias into IB
-xdut2 inp2 inn2 a2 outn2 ta2 tb2 ti2 vcm ib2 hi lo lo hi lo vdd vss int_core
-xbk2 b2 outn2 ta2 tb2 tp2 tn2 vcmr2 vrefr2 hi lo lo hi hi lo hi lo vdd vss int_banks
+xdut2 inp2 inn2 a2 outn2 ta2 tb2 ti2 vcm vcm ib2 hi lo lo hi lo vdd vss int_core
+xbk2 b2 outn2 ta2 tb2 tp2 tn2 vcmr2 vrefr2 hi lo lo hi hi lo lo hi lo vdd vss int_banks
 Vi2 a2 b2 dc 0 ac {vm}   ; probe: series voltage injection (return -> forward)
 Ii2 0 b2 dc 0 ac {im}       ; probe: shunt current injection into the forward node
 Cinj2 ti2 vrefr2 1p        ; bench: injector Ctest (bottom on a reference: AC ground)
@@ -89,8 +90,8 @@ Rvcmr3 nvcmr3 vcmr3 20      ; bench: buffer output impedance
 Vvrefr3 nvrefr3 0 {vrefl}   ; bench: VREFR class-AB buffer
 Rvrefr3 nvrefr3 vrefr3 20   ; bench: buffer output impedance
 Ib3 vdd ib3 2u                ; bench: 2 uA bias into IB
-xdut3 inp3 inn3 a3 outn3 ta3 tb3 ti3 vcm ib3 hi lo lo hi lo vdd vss int_core
-xbk3 b3 outn3 ta3 tb3 tp3 tn3 vcmr3 vrefr3 hi lo lo hi hi lo lo lo vdd vss int_banks
+xdut3 inp3 inn3 a3 outn3 ta3 tb3 ti3 vcm vcm ib3 hi lo lo hi lo vdd vss int_core
+xbk3 b3 outn3 ta3 tb3 tp3 tn3 vcmr3 vrefr3 hi lo lo hi hi lo lo lo lo vdd vss int_banks
 Vi3 a3 b3 dc 0 ac {vm}   ; probe: series voltage injection (return -> forward)
 Ii3 0 b3 dc 0 ac {im}       ; probe: shunt current injection into the forward node
 Cinj3 ti3 vrefr3 1p        ; bench: injector Ctest (bottom on a reference: AC ground)
@@ -118,8 +119,8 @@ Rvcmr4 nvcmr4 vcmr4 20      ; bench: buffer output impedance
 Vvrefr4 nvrefr4 0 {vrefl}   ; bench: VREFR class-AB buffer
 Rvrefr4 nvrefr4 vrefr4 20   ; bench: buffer output impedance
 Ib4 vdd ib4 2u                ; bench: 2 uA bias into IB
-xdut4 inp4 inn4 a4 outn4 ta4 tb4 ti4 vcm ib4 hi lo lo hi lo vdd vss int_core
-xbk4 b4 outn4 ta4 tb4 tp4 tn4 vcmr4 vrefr4 hi lo lo hi hi lo lo hi vdd vss int_banks
+xdut4 inp4 inn4 a4 outn4 ta4 tb4 ti4 vcm vcm ib4 hi lo lo hi lo vdd vss int_core
+xbk4 b4 outn4 ta4 tb4 tp4 tn4 vcmr4 vrefr4 hi lo lo hi hi lo lo lo hi vdd vss int_banks
 Vi4 a4 b4 dc 0 ac {vm}   ; probe: series voltage injection (return -> forward)
 Ii4 0 b4 dc 0 ac {im}       ; probe: shunt current injection into the forward node
 Cinj4 ti4 vrefr4 1p        ; bench: injector Ctest (bottom on a reference: AC ground)
@@ -149,13 +150,14 @@ Rvrefr5 nvrefr5 vrefr5 20   ; bench: buffer output impedance
 Ib5 vdd ib5 2u                ; bench: 2 uA bias into IB
 xota5 inp5 inn5 outp5 outn5 cmg5 ib5 ib5 vdd vss int_core_ota
 xcmfb5 outp5 outn5 cms5 vcm ib5 hi lo vdd vss int_core_cmfb
+xcmk5 outp5 outn5 cms5 vcm ib5 vdd vss int_core_cmk  ; the CM keeper, beside the SC-CMFB on the return side
 xswa5 ta5 inn5 hi vdd vss int_core_sw
 xswb5 tb5 inn5 lo vdd vss int_core_sw
 xswi5 ti5 inn5 hi vdd vss int_core_swi
 Cwi5 inn5 vss 150f   ; int_core's estimated wire loads, as in the cell
 Cwp5 outp5 vss 50f
 Cwn5 outn5 vss 50f
-xbk5 outp5 outn5 ta5 tb5 tp5 tn5 vcmr5 vrefr5 hi lo lo hi hi lo hi lo vdd vss int_banks
+xbk5 outp5 outn5 ta5 tb5 tp5 tn5 vcmr5 vrefr5 hi lo lo hi hi lo lo hi lo vdd vss int_banks
 Vi5 cms5 cmg5 dc 0 ac {vm}   ; probe: series voltage injection (return -> forward)
 Ii5 0 cmg5 dc 0 ac {im}       ; probe: shunt current injection into the forward node
 Cinj5 ti5 vrefr5 1p        ; bench: injector Ctest (bottom on a reference: AC ground)
@@ -178,13 +180,14 @@ Rvrefr6 nvrefr6 vrefr6 20   ; bench: buffer output impedance
 Ib6 vdd ib6 2u                ; bench: 2 uA bias into IB
 xota6 inp6 inn6 outp6 outn6 cmg6 ib6 ib6 vdd vss int_core_ota
 xcmfb6 outp6 outn6 cms6 vcm ib6 lo hi vdd vss int_core_cmfb
+xcmk6 outp6 outn6 cms6 vcm ib6 vdd vss int_core_cmk  ; the CM keeper, beside the SC-CMFB on the return side
 xswa6 ta6 inn6 hi vdd vss int_core_sw
 xswb6 tb6 inn6 lo vdd vss int_core_sw
 xswi6 ti6 inn6 hi vdd vss int_core_swi
 Cwi6 inn6 vss 150f   ; int_core's estimated wire loads, as in the cell
 Cwp6 outp6 vss 50f
 Cwn6 outn6 vss 50f
-xbk6 outp6 outn6 ta6 tb6 tp6 tn6 vcmr6 vrefr6 hi lo lo hi hi lo hi lo vdd vss int_banks
+xbk6 outp6 outn6 ta6 tb6 tp6 tn6 vcmr6 vrefr6 hi lo lo hi hi lo lo hi lo vdd vss int_banks
 Vi6 cms6 cmg6 dc 0 ac {vm}   ; probe: series voltage injection (return -> forward)
 Ii6 0 cmg6 dc 0 ac {im}       ; probe: shunt current injection into the forward node
 Cinj6 ti6 vrefr6 1p        ; bench: injector Ctest (bottom on a reference: AC ground)
@@ -207,13 +210,14 @@ Rvrefr7 nvrefr7 vrefr7 20   ; bench: buffer output impedance
 Ib7 vdd ib7 2u                ; bench: 2 uA bias into IB
 xota7 inp7 inn7 outp7 outn7 cmg7 ib7 ib7 vdd vss int_core_ota
 xcmfb7 outp7 outn7 cms7 vcm ib7 lo hi vdd vss int_core_cmfb
+xcmk7 outp7 outn7 cms7 vcm ib7 vdd vss int_core_cmk  ; the CM keeper, beside the SC-CMFB on the return side
 xswa7 ta7 inn7 hi vdd vss int_core_sw
 xswb7 tb7 inn7 lo vdd vss int_core_sw
 xswi7 ti7 inn7 lo vdd vss int_core_swi
 Cwi7 inn7 vss 150f   ; int_core's estimated wire loads, as in the cell
 Cwp7 outp7 vss 50f
 Cwn7 outn7 vss 50f
-xbk7 outp7 outn7 ta7 tb7 tp7 tn7 vcmr7 vrefr7 hi lo lo hi hi lo lo hi vdd vss int_banks
+xbk7 outp7 outn7 ta7 tb7 tp7 tn7 vcmr7 vrefr7 hi lo lo hi hi lo lo lo hi vdd vss int_banks
 Vi7 cms7 cmg7 dc 0 ac {vm}   ; probe: series voltage injection (return -> forward)
 Ii7 0 cmg7 dc 0 ac {im}       ; probe: shunt current injection into the forward node
 Cinj7 ti7 vrefr7 1p        ; bench: injector Ctest (bottom on a reference: AC ground)
@@ -255,7 +259,7 @@ let nbad = 0
 let ti1 = -i(vi1)/(i(vi1) + 1)
 let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
 let tdb1 = db(t1)
-let tph1 = 180/pi*cph(t1)
+let tph1 = 180/pi*ph(t1)
 let fc1 = -1
 let fl1 = -1
 meas ac fc1 when tdb1=0 fall=1
@@ -263,9 +267,9 @@ meas ac fl1 when tdb1=0 fall=last
 if (fc1 > 0) & (fl1 > 0)
   meas ac ph1 find tph1 at=fc1
   meas ac phl1 find tph1 at=fl1
-  let pm1 = 180 + ph1
-  if 180 + phl1 < pm1
-    let pm1 = 180 + phl1
+  let pm1 = 180 - abs(ph1)
+  if 180 - abs(phl1) < pm1
+    let pm1 = 180 - abs(phl1)
     let fc1 = fl1
   end
   echo "info: case 1: unity crossing $&fc1 Hz, phase margin $&pm1 deg"
@@ -280,7 +284,7 @@ end
 let ti2 = -i(vi2)/(i(vi2) + 1)
 let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
 let tdb2 = db(t2)
-let tph2 = 180/pi*cph(t2)
+let tph2 = 180/pi*ph(t2)
 let fc2 = -1
 let fl2 = -1
 meas ac fc2 when tdb2=0 fall=1
@@ -288,9 +292,9 @@ meas ac fl2 when tdb2=0 fall=last
 if (fc2 > 0) & (fl2 > 0)
   meas ac ph2 find tph2 at=fc2
   meas ac phl2 find tph2 at=fl2
-  let pm2 = 180 + ph2
-  if 180 + phl2 < pm2
-    let pm2 = 180 + phl2
+  let pm2 = 180 - abs(ph2)
+  if 180 - abs(phl2) < pm2
+    let pm2 = 180 - abs(phl2)
     let fc2 = fl2
   end
   echo "info: case 2: unity crossing $&fc2 Hz, phase margin $&pm2 deg"
@@ -305,7 +309,7 @@ end
 let ti3 = -i(vi3)/(i(vi3) + 1)
 let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
 let tdb3 = db(t3)
-let tph3 = 180/pi*cph(t3)
+let tph3 = 180/pi*ph(t3)
 let fc3 = -1
 let fl3 = -1
 meas ac fc3 when tdb3=0 fall=1
@@ -313,9 +317,9 @@ meas ac fl3 when tdb3=0 fall=last
 if (fc3 > 0) & (fl3 > 0)
   meas ac ph3 find tph3 at=fc3
   meas ac phl3 find tph3 at=fl3
-  let pm3 = 180 + ph3
-  if 180 + phl3 < pm3
-    let pm3 = 180 + phl3
+  let pm3 = 180 - abs(ph3)
+  if 180 - abs(phl3) < pm3
+    let pm3 = 180 - abs(phl3)
     let fc3 = fl3
   end
   echo "info: case 3: unity crossing $&fc3 Hz, phase margin $&pm3 deg"
@@ -330,7 +334,7 @@ end
 let ti4 = -i(vi4)/(i(vi4) + 1)
 let t4 = (ac1.tv4*ti4 - 1)/(ac1.tv4 + ti4 + 2)
 let tdb4 = db(t4)
-let tph4 = 180/pi*cph(t4)
+let tph4 = 180/pi*ph(t4)
 let fc4 = -1
 let fl4 = -1
 meas ac fc4 when tdb4=0 fall=1
@@ -338,9 +342,9 @@ meas ac fl4 when tdb4=0 fall=last
 if (fc4 > 0) & (fl4 > 0)
   meas ac ph4 find tph4 at=fc4
   meas ac phl4 find tph4 at=fl4
-  let pm4 = 180 + ph4
-  if 180 + phl4 < pm4
-    let pm4 = 180 + phl4
+  let pm4 = 180 - abs(ph4)
+  if 180 - abs(phl4) < pm4
+    let pm4 = 180 - abs(phl4)
     let fc4 = fl4
   end
   echo "info: case 4: unity crossing $&fc4 Hz, phase margin $&pm4 deg"
@@ -355,7 +359,7 @@ end
 let ti5 = -i(vi5)/(i(vi5) + 1)
 let t5 = (ac1.tv5*ti5 - 1)/(ac1.tv5 + ti5 + 2)
 let tdb5 = db(t5)
-let tph5 = 180/pi*cph(t5)
+let tph5 = 180/pi*ph(t5)
 let fc5 = -1
 let fl5 = -1
 meas ac fc5 when tdb5=0 fall=1
@@ -363,9 +367,9 @@ meas ac fl5 when tdb5=0 fall=last
 if (fc5 > 0) & (fl5 > 0)
   meas ac ph5 find tph5 at=fc5
   meas ac phl5 find tph5 at=fl5
-  let pm5 = 180 + ph5
-  if 180 + phl5 < pm5
-    let pm5 = 180 + phl5
+  let pm5 = 180 - abs(ph5)
+  if 180 - abs(phl5) < pm5
+    let pm5 = 180 - abs(phl5)
     let fc5 = fl5
   end
   echo "info: case 5: unity crossing $&fc5 Hz, phase margin $&pm5 deg"
@@ -380,7 +384,7 @@ end
 let ti6 = -i(vi6)/(i(vi6) + 1)
 let t6 = (ac1.tv6*ti6 - 1)/(ac1.tv6 + ti6 + 2)
 let tdb6 = db(t6)
-let tph6 = 180/pi*cph(t6)
+let tph6 = 180/pi*ph(t6)
 let fc6 = -1
 let fl6 = -1
 meas ac fc6 when tdb6=0 fall=1
@@ -388,9 +392,9 @@ meas ac fl6 when tdb6=0 fall=last
 if (fc6 > 0) & (fl6 > 0)
   meas ac ph6 find tph6 at=fc6
   meas ac phl6 find tph6 at=fl6
-  let pm6 = 180 + ph6
-  if 180 + phl6 < pm6
-    let pm6 = 180 + phl6
+  let pm6 = 180 - abs(ph6)
+  if 180 - abs(phl6) < pm6
+    let pm6 = 180 - abs(phl6)
     let fc6 = fl6
   end
   echo "info: case 6: unity crossing $&fc6 Hz, phase margin $&pm6 deg"
@@ -405,7 +409,7 @@ end
 let ti7 = -i(vi7)/(i(vi7) + 1)
 let t7 = (ac1.tv7*ti7 - 1)/(ac1.tv7 + ti7 + 2)
 let tdb7 = db(t7)
-let tph7 = 180/pi*cph(t7)
+let tph7 = 180/pi*ph(t7)
 let fc7 = -1
 let fl7 = -1
 meas ac fc7 when tdb7=0 fall=1
@@ -413,9 +417,9 @@ meas ac fl7 when tdb7=0 fall=last
 if (fc7 > 0) & (fl7 > 0)
   meas ac ph7 find tph7 at=fc7
   meas ac phl7 find tph7 at=fl7
-  let pm7 = 180 + ph7
-  if 180 + phl7 < pm7
-    let pm7 = 180 + phl7
+  let pm7 = 180 - abs(ph7)
+  if 180 - abs(phl7) < pm7
+    let pm7 = 180 - abs(phl7)
     let fc7 = fl7
   end
   echo "info: case 7: unity crossing $&fc7 Hz, phase margin $&pm7 deg"

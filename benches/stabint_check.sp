@@ -70,7 +70,7 @@ let perr = 0
 let ti1 = -i(vi1)/(i(vi1) + 1)
 let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
 let tdb1 = db(t1)
-let tph1 = 180/pi*cph(t1)
+let tph1 = 180/pi*ph(t1)
 let fc1 = -1
 let fl1 = -1
 meas ac fc1 when tdb1=0 fall=1
@@ -78,9 +78,9 @@ meas ac fl1 when tdb1=0 fall=last
 if (fc1 > 0) & (fl1 > 0)
   meas ac ph1 find tph1 at=fc1
   meas ac phl1 find tph1 at=fl1
-  let pm1 = 180 + ph1
-  if 180 + phl1 < pm1
-    let pm1 = 180 + phl1
+  let pm1 = 180 - abs(ph1)
+  if 180 - abs(phl1) < pm1
+    let pm1 = 180 - abs(phl1)
   end
   echo "info: loop 1: unity crossing $&fc1 Hz, phase margin $&pm1 deg"
   if pm1 < pmd
@@ -98,7 +98,7 @@ end
 let ti2 = -i(vi2)/(i(vi2) + 1)
 let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
 let tdb2 = db(t2)
-let tph2 = 180/pi*cph(t2)
+let tph2 = 180/pi*ph(t2)
 let fc2 = -1
 let fl2 = -1
 meas ac fc2 when tdb2=0 fall=1
@@ -106,9 +106,9 @@ meas ac fl2 when tdb2=0 fall=last
 if (fc2 > 0) & (fl2 > 0)
   meas ac ph2 find tph2 at=fc2
   meas ac phl2 find tph2 at=fl2
-  let pm2 = 180 + ph2
-  if 180 + phl2 < pm2
-    let pm2 = 180 + phl2
+  let pm2 = 180 - abs(ph2)
+  if 180 - abs(phl2) < pm2
+    let pm2 = 180 - abs(phl2)
   end
   echo "info: loop 2: unity crossing $&fc2 Hz, phase margin $&pm2 deg"
   if pm2 < pmd
@@ -126,7 +126,7 @@ end
 let ti3 = -i(vi3)/(i(vi3) + 1)
 let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
 let tdb3 = db(t3)
-let tph3 = 180/pi*cph(t3)
+let tph3 = 180/pi*ph(t3)
 let fc3 = -1
 let fl3 = -1
 meas ac fc3 when tdb3=0 fall=1
@@ -134,9 +134,9 @@ meas ac fl3 when tdb3=0 fall=last
 if (fc3 > 0) & (fl3 > 0)
   meas ac ph3 find tph3 at=fc3
   meas ac phl3 find tph3 at=fl3
-  let pm3 = 180 + ph3
-  if 180 + phl3 < pm3
-    let pm3 = 180 + phl3
+  let pm3 = 180 - abs(ph3)
+  if 180 - abs(phl3) < pm3
+    let pm3 = 180 - abs(phl3)
   end
   echo "info: loop 3: unity crossing $&fc3 Hz, phase margin $&pm3 deg"
   if pm3 < pmd
@@ -154,7 +154,7 @@ end
 let ti4 = -i(vi4)/(i(vi4) + 1)
 let t4 = (ac1.tv4*ti4 - 1)/(ac1.tv4 + ti4 + 2)
 let tdb4 = db(t4)
-let tph4 = 180/pi*cph(t4)
+let tph4 = 180/pi*ph(t4)
 let fc4 = -1
 let fl4 = -1
 meas ac fc4 when tdb4=0 fall=1
@@ -162,9 +162,9 @@ meas ac fl4 when tdb4=0 fall=last
 if (fc4 > 0) & (fl4 > 0)
   meas ac ph4 find tph4 at=fc4
   meas ac phl4 find tph4 at=fl4
-  let pm4 = 180 + ph4
-  if 180 + phl4 < pm4
-    let pm4 = 180 + phl4
+  let pm4 = 180 - abs(ph4)
+  if 180 - abs(phl4) < pm4
+    let pm4 = 180 - abs(phl4)
   end
   echo "info: loop 4: unity crossing $&fc4 Hz, phase margin $&pm4 deg"
   if pm4 < pmd

@@ -1,6 +1,6 @@
 stabpga: PGA loop phase margins (differential and CMFB) at frozen switch states
-* Each case is a PGA (pga_sc + the two halves of pga_ota: pga_ota_core and pga_ota_cmfb, the
-* same devices that pga_ota wires together) with its switches frozen, loaded as in use:
+* Each case is a PGA (pga_sc + the three parts of pga_ota: pga_ota_core, pga_ota_cmfb and the CM
+* keeper pga_ota_cmk, the same devices that pga_ota wires together) with its switches frozen, loaded as in use:
 * ADC sampling input 2 pF per side, references through 100 Ohm, taps through 1 kOhm, VCM
 * through 1 kOhm, IB 2 uA. Cases: phi2 (amplify and hold; AZ low, REF high, CMA high) at x2
 * and x16, and phi1 (auto-zero, unity feedback; AZ high, REF low, CMB high) at x2 and x16.
@@ -9,11 +9,12 @@ stabpga: PGA loop phase margins (differential and CMFB) at frozen switch states
 * (a) to the forward side (b) and a shunt current source into a, at
 *  - differential loop: the OTA inputs (between pga_sc's XP/XN and the OTA's INP/INN), driven
 *    antisymmetrically (+1/2 on P, -1/2 on N), so only the differential loop is excited;
-*  - CMFB loop: node CMC between pga_ota_cmfb (sense capacitors, return) and pga_ota_core
-*    (trimmed sinks' gates, forward).
+*  - CMFB loop: node CMC between pga_ota_cmfb with the keeper (sense capacitors and keeper
+*    output, return) and pga_ota_core (trimmed sinks' gates, forward).
 * Run 1: voltage injection, Tv = -v(a)/v(b); run 2: current injection, Ti = i_a/i_b (currents
 * from the junction into the return and forward sides); T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* PM = 180 deg + phase(T) at the first frequency where |T| falls through 1 (0 dB). A loop with
+* PM = 180 deg - |phase(T)|, phase in (-180, 180], at the first frequency where |T| falls
+* through 1 (0 dB); the keeper's integral term made the unwrapped phase start a turn away. A loop with
 * no crossing gives no margin and the deck prints nothing (benches/stabpga_check.sp tests the
 * same code on a loop of known margin and on one with no crossing).
 * Capacitor-held nodes (no DC path in a frozen switch state), bench-only DC servos:
@@ -54,6 +55,7 @@ iinjn_p2x2d xna_p2x2d 0 dc 0 ac 0
 vcmc_p2x2d cmcb_p2x2d cmca_p2x2d 0
 xcore_p2x2d xpb_p2x2d xnb_p2x2d outp_p2x2d outn_p2x2d cmcb_p2x2d ib_p2x2d vdd 0 pga_ota_core
 xcmfb_p2x2d outp_p2x2d outn_p2x2d cmca_p2x2d ib_p2x2d vcm_p2x2d cma_p2x2d cmb_p2x2d vdd 0 pga_ota_cmfb
+xcmk_p2x2d outp_p2x2d outn_p2x2d cmca_p2x2d vcm_p2x2d ib_p2x2d vdd 0 pga_ota_cmk
 * bench: ADC sampling input, 2 pF per side
 cadcp_p2x2d outp_p2x2d 0 2p
 cadcn_p2x2d outn_p2x2d 0 2p
@@ -89,6 +91,7 @@ vcmc_p2x2c cmcb_p2x2c cmca_p2x2c dc 0 ac 1
 icmc_p2x2c 0 cmca_p2x2c dc 0 ac 0
 xcore_p2x2c xpb_p2x2c xnb_p2x2c outp_p2x2c outn_p2x2c cmcb_p2x2c ib_p2x2c vdd 0 pga_ota_core
 xcmfb_p2x2c outp_p2x2c outn_p2x2c cmca_p2x2c ib_p2x2c vcm_p2x2c cma_p2x2c cmb_p2x2c vdd 0 pga_ota_cmfb
+xcmk_p2x2c outp_p2x2c outn_p2x2c cmca_p2x2c vcm_p2x2c ib_p2x2c vdd 0 pga_ota_cmk
 * bench: ADC sampling input, 2 pF per side
 cadcp_p2x2c outp_p2x2c 0 2p
 cadcn_p2x2c outn_p2x2c 0 2p
@@ -125,6 +128,7 @@ iinjn_p2x16d xna_p2x16d 0 dc 0 ac 0
 vcmc_p2x16d cmcb_p2x16d cmca_p2x16d 0
 xcore_p2x16d xpb_p2x16d xnb_p2x16d outp_p2x16d outn_p2x16d cmcb_p2x16d ib_p2x16d vdd 0 pga_ota_core
 xcmfb_p2x16d outp_p2x16d outn_p2x16d cmca_p2x16d ib_p2x16d vcm_p2x16d cma_p2x16d cmb_p2x16d vdd 0 pga_ota_cmfb
+xcmk_p2x16d outp_p2x16d outn_p2x16d cmca_p2x16d vcm_p2x16d ib_p2x16d vdd 0 pga_ota_cmk
 * bench: ADC sampling input, 2 pF per side
 cadcp_p2x16d outp_p2x16d 0 2p
 cadcn_p2x16d outn_p2x16d 0 2p
@@ -160,6 +164,7 @@ vcmc_p2x16c cmcb_p2x16c cmca_p2x16c dc 0 ac 1
 icmc_p2x16c 0 cmca_p2x16c dc 0 ac 0
 xcore_p2x16c xpb_p2x16c xnb_p2x16c outp_p2x16c outn_p2x16c cmcb_p2x16c ib_p2x16c vdd 0 pga_ota_core
 xcmfb_p2x16c outp_p2x16c outn_p2x16c cmca_p2x16c ib_p2x16c vcm_p2x16c cma_p2x16c cmb_p2x16c vdd 0 pga_ota_cmfb
+xcmk_p2x16c outp_p2x16c outn_p2x16c cmca_p2x16c vcm_p2x16c ib_p2x16c vdd 0 pga_ota_cmk
 * bench: ADC sampling input, 2 pF per side
 cadcp_p2x16c outp_p2x16c 0 2p
 cadcn_p2x16c outn_p2x16c 0 2p
@@ -196,6 +201,7 @@ iinjn_p1x2d xna_p1x2d 0 dc 0 ac 0
 vcmc_p1x2d cmcb_p1x2d cmca_p1x2d 0
 xcore_p1x2d xpb_p1x2d xnb_p1x2d outp_p1x2d outn_p1x2d cmcb_p1x2d ib_p1x2d vdd 0 pga_ota_core
 xcmfb_p1x2d outp_p1x2d outn_p1x2d cmca_p1x2d ib_p1x2d vcm_p1x2d cma_p1x2d cmb_p1x2d vdd 0 pga_ota_cmfb
+xcmk_p1x2d outp_p1x2d outn_p1x2d cmca_p1x2d vcm_p1x2d ib_p1x2d vdd 0 pga_ota_cmk
 * bench: ADC sampling input, 2 pF per side
 cadcp_p1x2d outp_p1x2d 0 2p
 cadcn_p1x2d outn_p1x2d 0 2p
@@ -231,6 +237,7 @@ vcmc_p1x2c cmcb_p1x2c cmca_p1x2c dc 0 ac 1
 icmc_p1x2c 0 cmca_p1x2c dc 0 ac 0
 xcore_p1x2c xpb_p1x2c xnb_p1x2c outp_p1x2c outn_p1x2c cmcb_p1x2c ib_p1x2c vdd 0 pga_ota_core
 xcmfb_p1x2c outp_p1x2c outn_p1x2c cmca_p1x2c ib_p1x2c vcm_p1x2c cma_p1x2c cmb_p1x2c vdd 0 pga_ota_cmfb
+xcmk_p1x2c outp_p1x2c outn_p1x2c cmca_p1x2c vcm_p1x2c ib_p1x2c vdd 0 pga_ota_cmk
 * bench: ADC sampling input, 2 pF per side
 cadcp_p1x2c outp_p1x2c 0 2p
 cadcn_p1x2c outn_p1x2c 0 2p
@@ -267,6 +274,7 @@ iinjn_p1x16d xna_p1x16d 0 dc 0 ac 0
 vcmc_p1x16d cmcb_p1x16d cmca_p1x16d 0
 xcore_p1x16d xpb_p1x16d xnb_p1x16d outp_p1x16d outn_p1x16d cmcb_p1x16d ib_p1x16d vdd 0 pga_ota_core
 xcmfb_p1x16d outp_p1x16d outn_p1x16d cmca_p1x16d ib_p1x16d vcm_p1x16d cma_p1x16d cmb_p1x16d vdd 0 pga_ota_cmfb
+xcmk_p1x16d outp_p1x16d outn_p1x16d cmca_p1x16d vcm_p1x16d ib_p1x16d vdd 0 pga_ota_cmk
 * bench: ADC sampling input, 2 pF per side
 cadcp_p1x16d outp_p1x16d 0 2p
 cadcn_p1x16d outn_p1x16d 0 2p
@@ -302,6 +310,7 @@ vcmc_p1x16c cmcb_p1x16c cmca_p1x16c dc 0 ac 1
 icmc_p1x16c 0 cmca_p1x16c dc 0 ac 0
 xcore_p1x16c xpb_p1x16c xnb_p1x16c outp_p1x16c outn_p1x16c cmcb_p1x16c ib_p1x16c vdd 0 pga_ota_core
 xcmfb_p1x16c outp_p1x16c outn_p1x16c cmca_p1x16c ib_p1x16c vcm_p1x16c cma_p1x16c cmb_p1x16c vdd 0 pga_ota_cmfb
+xcmk_p1x16c outp_p1x16c outn_p1x16c cmca_p1x16c vcm_p1x16c ib_p1x16c vdd 0 pga_ota_cmk
 * bench: ADC sampling input, 2 pF per side
 cadcp_p1x16c outp_p1x16c 0 2p
 cadcn_p1x16c outn_p1x16c 0 2p
@@ -384,13 +393,13 @@ let pmw_c = 1e30
 let nfail = 0
 let lg = t_p2x2d
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: phi2 x2 differential: crossing $&fc Hz, margin $&pm deg"
     if pm < pmw_d
@@ -405,13 +414,13 @@ else
 end
 let lg = t_p2x2c
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: phi2 x2 CMFB: crossing $&fc Hz, margin $&pm deg"
     if pm < pmw_c
@@ -426,13 +435,13 @@ else
 end
 let lg = t_p2x16d
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: phi2 x16 differential: crossing $&fc Hz, margin $&pm deg"
     if pm < pmw_d
@@ -447,13 +456,13 @@ else
 end
 let lg = t_p2x16c
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: phi2 x16 CMFB: crossing $&fc Hz, margin $&pm deg"
     if pm < pmw_c
@@ -468,13 +477,13 @@ else
 end
 let lg = t_p1x2d
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: phi1 x2 differential: crossing $&fc Hz, margin $&pm deg"
     if pm < pmw_d
@@ -489,13 +498,13 @@ else
 end
 let lg = t_p1x2c
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: phi1 x2 CMFB: crossing $&fc Hz, margin $&pm deg"
     if pm < pmw_c
@@ -510,13 +519,13 @@ else
 end
 let lg = t_p1x16d
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: phi1 x16 differential: crossing $&fc Hz, margin $&pm deg"
     if pm < pmw_d
@@ -531,13 +540,13 @@ else
 end
 let lg = t_p1x16c
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: phi1 x16 CMFB: crossing $&fc Hz, margin $&pm deg"
     if pm < pmw_c

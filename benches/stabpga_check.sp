@@ -65,13 +65,13 @@ let nfail = 0
 let pm1 = 1e30
 let lg = t_1
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc = -1
 meas ac fc when lgdb=0 fall=1
 if fc > 0
   let ph = -1e30
   meas ac ph find lgph at=fc
-  let pm = 180 + ph
+  let pm = 180 - abs(ph)
   if ph > -1e29
     echo "info: loop 1: crossing $&fc Hz, margin $&pm deg"
     let pm1 = pm
@@ -87,13 +87,13 @@ end
 let pm2 = 1e30
 let lg = t_2
 let lgdb = db(lg)
-let lgph = 180*cph(lg)/pi
+let lgph = 180*ph(lg)/pi
 let fc2 = -1
 meas ac fc2 when lgdb=0 fall=1
 if fc2 > 0
   let ph2 = -1e30
   meas ac ph2 find lgph at=fc2
-  let pm2 = 180 + ph2
+  let pm2 = 180 - abs(ph2)
 end
 if nfail > 0
   echo "ERROR: loop 1 gave no margin; no figure printed"

@@ -1,9 +1,9 @@
 * injector: test-mode charge injector, Ctest = 1 pF MIM, packet Ctest * (VREFH - VREFL) = 0.5 pC.
-* Ports (docs/blocks.md): TI VREFR VREFH VREFL IR IBH IBL VDD VSS
+* Ports (doc/blocks.md): TI VREFR VREFH VREFL IR IBH IBL VDD VSS
 *
 * Ctest from TI (top) to the bottom node BOT. Switches: TI-VREFR (IR), BOT-VREFH (IBH), BOT-VREFL
 * (IBL). The switch TI-INN (ITN) belongs to int_core.
-* Firing order (docs/blocks.md, phasegen makes it; levels active high):
+* Firing order (doc/blocks.md, phasegen makes it; levels active high):
 *   CLK rising, step 6 (after the new bank is on INN): IR off (TI floats at VREFR), ITN on (TI to
 *   INN), then IBH off, IBL on: BOT falls 0.5 V and 0.5 pC leaves INN's bank (a positive Iw).
 *   CLK falling, step 1: ITN off (TI off INN first), then IBL off, IBH on (BOT back to VREFH),

@@ -13,11 +13,18 @@
 * Switches on the OUTP-level nodes (0.40 to 0.90 V) are transmission gates of lvt devices: at ss_cold
 * and 1.62 V a regular PMOS is off at 0.9 V (measured 3.3 kOhm for a 50/100 um gate).
 
-.subckt int_banks OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB R10U R1N VDD VSS
+.subckt int_banks OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS
 xa TA OUTP TP TN VCMR VREFR ONA RSTA TAPA R10U R10UB VDD VSS int_banks_bank  ; bank A
 xb TB OUTP TP TN VCMR VREFR ONB RSTB TAPB R10U R10UB VDD VSS int_banks_bank  ; bank B
 xi10 R10U R10UB VDD VSS int_banks_inv  ; local complement of R10U
 xi1n R1N R1NB VDD VSS int_banks_inv  ; local complement of R1N
+xipr PRE PREB VDD VSS int_banks_inv  ; local complement of PRE
+* preset (R10): OUTP and OUTN to VCMR between the break and the make, so that the incoming
+* bank (reset to VCMR - VREFR) meets OUTP at its own bottom level and INN does not step by
+* the outgoing window's swing. About 1 ns to pull 0.25 V on a few pF (the CMFB's 2.5 pF, Cs,
+* wires): lvt 40/80, about 50 Ohm. Both ends 0.4 to 0.9 V: lvt gate.
+xprp OUTP VCMR PRE PREB VDD VSS int_banks_tgl wn=40 wp=80  ; preset of OUTP
+xprn OUTN VCMR PRE PREB VDD VSS int_banks_tgl wn=40 wp=80  ; preset of OUTN
 xlp OUTP R1N R1NB VCMR VDD VSS int_banks_load  ; band-limit load on OUTP
 xln OUTN R1N R1NB VCMR VDD VSS int_banks_load  ; band-limit load on OUTN
 CwTA TA VSS 100f  ; estimated wire load (bank A top to the core)

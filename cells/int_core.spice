@@ -3,13 +3,13 @@
 * NMOS sinks split in a fixed half (VBN) and a CMFB-controlled half, cascodes biased from IB through
 * replica diodes over poly resistors (sink and source Vds about 0.24 V at any corner).
 * OUTP = VCM + A/2 * (INP - INN): INN is the summing node (WE), OUTP drives the online bank's bottom plate.
-* Currents (tt): tail 60 uA, output branches 2 x 20 uA, bias 8 uA besides IB: about 110 uA.
+* Currents (tt): tail 60 uA, output branches 2 x 20 uA, bias 8 uA besides IB, CM keeper 2.5 uA: about 112 uA.
 * Switch cells on INN: NMOS, gate low = 0 V while both ends sit at about 0.40 V (Vgs = -0.4 V: deep off,
 * |Vds| a few mV), with a half-size dummy on the INN side driven by the complement (cancels injection).
 
-.subckt int_core INP INN OUTP OUTN TA TB TI VCM IB ONA ONB ITN CMA CMB VDD VSS
+.subckt int_core INP INN OUTP OUTN TA TB TI VCM VCMR IB ONA ONB ITN CMA CMB VDD VSS
 xota INP INN OUTP OUTN CMFB IB IB VDD VSS int_core_ota  ; IB node is the sinks' gate VBN (diode inside)
-xcmfb OUTP OUTN CMFB VCM IB CMA CMB VDD VSS int_core_cmfb  ; refreshes CMFB = VBN + (CM(out) - VCM)
+xcmfb OUTP OUTN CMFB VCMR IB CMA CMB VDD VSS int_core_cmfb  ; refreshes CMFB = VBN + (CM(out) - VCMR), from the buffered VCMR (R13: the divider was kicked 47 mV)
 xcmk OUTP OUTN CMFB VCM IB VDD VSS int_core_cmk  ; CM keeper: defines the CM at DC and with the clock stopped
 xswa TA INN ONA VDD VSS int_core_sw  ; bank A top plate to INN, carries Iw (10 uA)
 xswb TB INN ONB VDD VSS int_core_sw  ; bank B top plate to INN, carries Iw (10 uA)
@@ -83,7 +83,7 @@ xmpj3 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=1
 * sinks: 50 uA a side (30 pair + 20 branch), NMOS units: 12 on VBN (24 uA), 13 on CMFB (26 uA at
 * CMFB = VBN). The controlled share must move by Iw/2 (5 uA) when the output sources or sinks
 * Iw = 10 uA, plus the mirrors' errors: two small controlled devices (+-4 uA) let OUTN rail in the
-* chain (docs/failures.md).
+* chain (doc/failures.md).
 xmnsp0 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; fixed sink unit, 2 uA
 xmnsp1 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; fixed sink unit, 2 uA
 xmnsp2 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; fixed sink unit, 2 uA
@@ -212,21 +212,27 @@ xmn T EN N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xmd N ENB N VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; dummy, half width, shorted, on INN
 .ends int_core_swi
 
-* ---- CM keeper: a weak continuous-time loop into the CMFB node. Back-to-back pseudo-resistors
-* sense the output CM onto S; an NMOS pair (S against VCM) with a PMOS mirror, on a tail of
-* about 80 nA from VBN, sources or sinks at most that into CMFB. A switched-capacitor CMFB has
-* no loop at DC: at the operating point and with the clock stopped the output CM is otherwise
-* undefined and rails. Into the CMFB node's 25 pF or so it is a slow integral term (zero near
-* 30 kHz, far under the CM loop's crossover): the operating point and the start-up are defined
-* and the switched-capacitor loop sets the CM while clocked; both aim at VCM.
+* ---- CM keeper: a weak continuous-time loop into the CMFB node, linear over the full swing (R12, R16).
+* PMOS followers on OUTP and OUTN drive a poly resistor pair whose midpoint M is the output CM plus
+* one Vsg; a replica follower on VCM gives VCM plus the same Vsg (SR). One NMOS pair compares M with
+* SR and its PMOS mirror sources or sinks at most the tail (about 75 nA) into CMFB. A switched-capacitor
+* CMFB has no loop at DC: at the operating point and with the clock stopped this defines the CM. Into
+* the CMFB node's 25 pF it is a slow integral term (gm about 1 uS: zero near 40 kHz, far under the CM
+* loop's crossover); clocked at 800 kHz the SC loop (2 x 5 pF x fs = 8 uS) sets the CM. About 2.5 uA.
 .subckt int_core_cmk OUTP OUTN CMFB VCM VBN VDD VSS
-xrp1 OUTP OUTP RPM RPM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, OUTP side (lvt: conducts in subthreshold; well on the mid node)
-xrp2 S S RPM RPM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; its other half (back to back)
-xrn1 OUTN OUTN RNM RNM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, OUTN side
-xrn2 S S RNM RNM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; its other half
-xmt T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; tail: W/L 1/24 of a 2 uA unit, about 80 nA
-xm1 D1 S T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, sense side (lvt, weak inversion: the tail keeps its headroom at ss, 0 C)
-xm2 CMFB VCM T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, reference side (lvt): CM high pulls CMFB up
-xmp1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror diode
-xmp2 CMFB D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror output into CMFB
+xmnb PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; quarter of a 2 uA sink unit: about 0.4 uA into the PMOS diode
+xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; PMOS diode for the followers' sources
+xmsp SP PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2x: about 0.8 uA into the OUTP follower (Vsd >= 0.3 V at OUTP = 0.9 V, 1.62 V)
+xmsn SN PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; the same for the OUTN follower
+xmsr SR PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; the same for the replica
+xmfp VSS OUTP SP SP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; follower on OUTP; body on its source (no body effect); lvt, short and wide: Vsg 0.1 to 0.43 V leaves headroom at 1.62 V
+xmfn VSS OUTN SN SN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; follower on OUTN
+xmfr VSS VCM SR SR sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; replica follower on VCM: cancels the followers' Vsg
+xrp SP M VSS sky130_fd_pr__res_high_po_0p35 l=970  ; 0.97 MOhm: at full scale (0.5 V differential) the followers' currents move +-25 %, a CM error of about 2 mV
+xrn SN M VSS sky130_fd_pr__res_high_po_0p35 l=970  ; its twin: M is the average of SP and SN
+xmt T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; tail: W/L 1/20 of a 2 uA unit, about 75 nA (not 0.42/20: that bin has no op at ss, 0 C, Vds < 0.15 V)
+xm1 D1 M T VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, CM side (weak inversion; regular Vt keeps T low: Vds of xm2 >= 0.25 V)
+xm2 CMFB SR T VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, reference side: CM high pulls CMFB up
+xmp1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror diode
+xmp2 CMFB D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror output into CMFB
 .ends int_core_cmk

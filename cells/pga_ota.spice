@@ -4,16 +4,16 @@
 * OUTP - OUTN = A * (INP - INN). Output CM held at VCM by the SC-CMFB clocked by CMA/CMB
 * (non-overlapping; CMA: Cs charged to VCM - VBN, CMB: Cs across the outputs and CMC).
 * Bias: IB = 2 uA into the pin, sunk by the diode MB0; every bias is derived from it.
-* Currents (typical): tail 40 uA, each top source 12 uA, bias branches 2+4+2+2 uA:
-* about 76 uA from VDD.
+* Currents (typical): tail 40 uA, each top source 12 uA, bias branches 2+4+2+2 uA, CM keeper 2.5 uA:
+* about 77 uA from VDD.
 *
 * The block is split in two local helpers so that a bench can open the CMFB loop at CMC
 * with a probe (stabpga.sp); pga_ota wires them with nothing in between.
 * Top plate / bottom plate of every MIM: c0 = top (capm), c1 = bottom (met3).
 
-.subckt pga_ota INP INN OUTP OUTN VCM IB CMA CMB VDD VSS
+.subckt pga_ota INP INN OUTP OUTN VCM VCMR IB CMA CMB VDD VSS
 xcore INP INN OUTP OUTN CMC IB VDD VSS pga_ota_core
-xcmfb OUTP OUTN CMC IB VCM CMA CMB VDD VSS pga_ota_cmfb
+xcmfb OUTP OUTN CMC IB VCMR CMA CMB VDD VSS pga_ota_cmfb
 xcmk OUTP OUTN CMC VCM IB VDD VSS pga_ota_cmk  ; CM keeper: defines the CM at DC and with the clock stopped
 .ends pga_ota
 
@@ -50,10 +50,13 @@ xmin FP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.
 
 * -- folding sinks, 32 uA per side: 3/4 fixed (gate on IB), 1/4 trimmed by the CMFB (CMC);
 * the trimmed quarter covers the corners' mirror errors and keeps CMC's gate load small.
-* L = 3 for output resistance; total W/L 60/3 for Vdsat about 0.1 V at 0.25 V across
-xmsp1 FP IB VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=3 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* L = 3 for output resistance; total W/L 56/3 for Vdsat about 0.1 V at 0.25 V across.
+* Fixed part 41, not 45: the L = 1 top sources and tail at Vsd about 0.3 V deliver about 2 uA
+* less than their ratios, so with 45 the trimmed quarter balanced 14 to 31 mV under VBN and the
+* SC-CMFB's level (output CM = VCMR + CMC - VBN) sat that far under VCM; with 41, -9 to +6 mV.
+xmsp1 FP IB VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=3 ad=11.89 as=11.89 pd=82.58 ps=82.58
 xmsp2 FP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmsn1 FN IB VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=3 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xmsn1 FN IB VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=3 ad=11.89 as=11.89 pd=82.58 ps=82.58
 xmsn2 FN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * -- NMOS cascodes, 12 uA: L = 2 for gm*ro above 100, W = 32 for Vdsat about 0.09 V
@@ -117,21 +120,28 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pga_ota_tg
 
-* ---- CM keeper: a weak continuous-time loop into the CMFB node. Back-to-back pseudo-resistors
-* sense the output CM onto S; an NMOS pair (S against VCM) with a PMOS mirror, on a tail of
-* about 80 nA from VBN, sources or sinks at most that into CMFB. A switched-capacitor CMFB has
-* no loop at DC: at the operating point and with the clock stopped the output CM is otherwise
-* undefined and rails. Into the CMFB node's 25 pF or so it is a slow integral term (zero near
-* 30 kHz, far under the CM loop's crossover): the operating point and the start-up are defined
-* and the switched-capacitor loop sets the CM while clocked; both aim at VCM.
+* ---- CM keeper: a weak continuous-time loop into CMC, linear over the full swing (R12, R16).
+* PMOS followers on OUTP and OUTN drive a poly resistor pair whose midpoint M is the output CM plus
+* one Vsg; a replica follower on VCM gives VCM plus the same Vsg (SR). One NMOS pair compares M with
+* SR and its PMOS mirror sources or sinks at most the tail (about 40 nA) into CMC. A switched-capacitor
+* CMFB has no loop at DC: at the operating point, with the clock stopped and through a long hold this
+* defines the CM. Into CMC (about 1.5 pF with Cs) it is an integral term with gm about 0.5 uS, a zero
+* near 200 kHz under the CM loop's 2.5 MHz crossover. About 2.5 uA. NMOS sizes are scaled to the
+* IB diode of this cell (3.75/3 at 2 uA).
 .subckt pga_ota_cmk OUTP OUTN CMFB VCM VBN VDD VSS
-xrp1 OUTP OUTP RPM RPM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, OUTP side (lvt: conducts in subthreshold; well on the mid node)
-xrp2 S S RPM RPM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; its other half (back to back)
-xrn1 OUTN OUTN RNM RNM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pseudo-resistor, OUTN side
-xrn2 S S RNM RNM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; its other half
-xmt T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; tail: W/L 1/24 of a 2 uA unit, about 80 nA
-xm1 D1 S T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, sense side (lvt, weak inversion: the tail keeps its headroom at ss, 0 C)
-xm2 CMFB VCM T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, reference side (lvt): CM high pulls CMFB up
-xmp1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror diode
-xmp2 CMFB D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror output into CMFB
+xmnb PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; W/L 0.22 of the IB diode: about 0.4 uA into the PMOS diode
+xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; PMOS diode for the followers' sources
+xmsp SP PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2x: about 0.8 uA into the OUTP follower (Vsd >= 0.3 V at OUTP = 0.9 V, 1.62 V)
+xmsn SN PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; the same for the OUTN follower
+xmsr SR PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; the same for the replica
+xmfp VSS OUTP SP SP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; follower on OUTP; body on its source (no body effect); lvt, short and wide: Vsg 0.1 to 0.43 V leaves headroom at 1.62 V
+xmfn VSS OUTN SN SN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; follower on OUTN
+xmfr VSS VCM SR SR sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; replica follower on VCM: cancels the followers' Vsg
+xrp SP M VSS sky130_fd_pr__res_high_po_0p35 l=970  ; 0.97 MOhm: at full scale (0.5 V differential) the followers' currents move +-25 %, a CM error of about 2 mV
+xrn SN M VSS sky130_fd_pr__res_high_po_0p35 l=970  ; its twin: M is the average of SP and SN
+xmt T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; tail: W/L 1/50 of the IB diode, about 40 nA (not 0.42/20: that bin has no op at ss, 0 C, Vds < 0.15 V)
+xm1 D1 M T VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, CM side (weak inversion; regular Vt keeps T low: Vds of xm2 >= 0.25 V)
+xm2 CMFB SR T VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair, reference side: CM high pulls CMC up
+xmp1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror diode
+xmp2 CMFB D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror output into CMC
 .ends pga_ota_cmk

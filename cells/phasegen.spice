@@ -1,31 +1,21 @@
 * fathomreadout: phasegen, the ordered non-overlapping switch drivers
 *
-* Makes every sub-edge order of docs/blocks.md from the bench clock CLK and the sequencer's
-* levels (*_L, which change a little after CLK's edges). Transistor gates and delay chains
-* only. A tapped chain of unit delays (about 0.5 ns each at tt) gives c0..c11 after CLK; a
-* chain of slow delays gives cs20 and cs21 (about 20 and 21 ns) and ct60 (about 75 ns). Every
-* output is a gate of delayed copies of CLK, so the order holds at every corner (the units
-* scale together); only the absolute times move.
-*
-* CLK rising:  c0  AZ off (the sample)           AZ  = NOR(c0, cs21)
-*              c1  taps off                       TAP = NOR(c1, ct60), TAPx = TAP.ONx'.!PARK'
-*              c2  incoming bank leaves reset     RSTx = !ONx'.!RWIN + PARK',  RWIN = c2.!c8
-*              c3  break: both banks off          ONx = ONx'.!BRK,  BRK = c3.!c6
-*              c6  make: incoming bank on         (t_gap = c6 - c0, about 3 ns)
-*              c5..c8 injector (INJ'): IBH off c5, IR off c6, ITN on c7, IBL on c8
-*              c8  outgoing bank enters reset
-*              c9  REF on (phi2)                  REF = OR(c9, cs20)
-* CLK falling: c0  ITN off, c1 IBL off, c5 IBH on, c6 IR on (top to VREFR last)
-*              cs20 REF off (phi2 held 20 ns after the edge: the user samples at the edge)
-*              cs21 AZ on;  ct60 (about 75 ns) taps on the online bank: AZ has settled
-*              for more than 50 ns, over 5 time constants (R4)
-* CMFB phases: CMA = c10.c0 (CLK high), CMB = NOR(c1, c11) (CLK low), never overlapping.
-* No bank selected (ONA' and ONB' both low) is taken as the park of bank A (R6).
-* ONx', INJ', PARK' are the levels delayed by four units. The sequencer's flops switch them
-* within about a unit of c0, so ONx' changes inside the break window [c3, c6] with about
-* two units of margin on either side: the outgoing bank always breaks before the incoming
-* one makes, and neither moves before the sample.
-* Static levels (R10U, R1N, GB1..3, TEST) are buffered; PEN = !TEST enables the potentiostat.
+* Every switch phase is a gate of delayed copies of CLK (unit chain c0..c11, about 0.5 ns a
+* unit at tt; slow chains cs20, cs21, cref, ctap), so the order holds at every corner. The bank,
+* park and injector levels arrive from the sequencer half a period early (set at the falling
+* edge, R19) and are latched inside the break window BRK = c3.!c6; the latches are set to
+* the park at once while PARK_L is high.
+*   rising:  c0 AZ off (the sample), c1 taps off, c2 incoming bank leaves reset, c3 break,
+*            c3+ latches take the next window's levels, c4 preset OUTP/OUTN to VCMR (R10),
+*            c6 preset off and make (t_gap = c6 - c0), c5..c8 injector fires, c8 outgoing
+*            bank to reset, c9 REF on (phi2)
+*   falling: c0 ITN off, c1 IBL off, c5 IBH on, c6 IR on; cs21 AZ on (phi2 held about
+*            20 ns, the user samples at the edge); cref REF off (about 270 ns), the PGA's
+*            bottom plates leave the references only once the auto-zero and the integrator's
+*            CMFB kick have settled (a plate that moves at the tap carries Cin times its move
+*            into INN, R4); ctap taps on (about 280 ns)
+*   CMFB:    CMA = c10.c0 (CLK high), CMB = NOR(c1, c11) (CLK low)
+* No bank latched (both low) is taken as the park of bank A (R6).
 
 * ---------------------------------------------------------------- gates
 * logic inverter: minimum NMOS, PMOS twice as wide for about equal edges
@@ -89,9 +79,43 @@ XC2 VSS n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XI2 n Y VDD VSS phasegen_inv
 .ends
 
+* level latch, transparent while EN is high; Q = D.EN + Q.!EN + D.Q (the consensus term
+* keeps Q from glitching when EN closes, D being settled since the falling edge). Variant
+* "s": Q forced high while S is high; variant "r": Q forced low while R is high.
+.subckt phasegen_lats D EN ENB S Q QB VDD VSS
+XN1 D EN n1 VDD VSS phasegen_nand2
+XN2 Q ENB n2 VDD VSS phasegen_nand2
+XN3 D Q n3 VDD VSS phasegen_nand2
+XN4 n1 n2 n3 q0 VDD VSS phasegen_nand3
+XN5 q0 S QB VDD VSS phasegen_nor2
+XI1 QB Q VDD VSS phasegen_inv
+.ends
+
+.subckt phasegen_latr D EN ENB R Q QB VDD VSS
+XN1 D EN n1 VDD VSS phasegen_nand2
+XN2 Q ENB n2 VDD VSS phasegen_nand2
+XN3 D Q n3 VDD VSS phasegen_nand2
+XN4 n1 n2 n3 q0 VDD VSS phasegen_nand3
+XI0 q0 q0b VDD VSS phasegen_inv
+XN5 q0b R Q VDD VSS phasegen_nor2
+XI1 Q QB VDD VSS phasegen_inv
+.ends
+
+* very slow delay, about 28 ns at tt: the slow stage with four times its capacitors
+.subckt phasegen_vdly A Y VDD VSS
+XMN1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC1 VSS m VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XI1 m mb VDD VSS phasegen_inv
+XMN2 n mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 n mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC2 VSS n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XI2 n Y VDD VSS phasegen_inv
+.ends
+
 * ---------------------------------------------------------------- the block
 .subckt phasegen CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L
-+ ONA ONB RSTA RSTB TAPA TAPB AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
++ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
 + VDD VSS
 
 * clock input buffer and the unit chain c0..c11
@@ -108,38 +132,38 @@ XD8 c7 c8 VDD VSS phasegen_dly
 XD9 c8 c9 VDD VSS phasegen_dly
 XD10 c9 c10 VDD VSS phasegen_dly
 XD11 c10 c11 VDD VSS phasegen_dly
-* slow chain: cs20 = c0 + 3 slow stages, cs21 = cs20 + 2 units, ct60 = cs20 + 8 slow stages
+* slow chain: cs20 = c0 + 3 slow stages, cs21 = cs20 + 2 units, cref = cs20 + 9 very slow
+* stages, ctap = cref + 2 slow stages
 XS1 c0 s1 VDD VSS phasegen_sdly
 XS2 s1 s2 VDD VSS phasegen_sdly
 XS3 s2 cs20 VDD VSS phasegen_sdly
 XS4 cs20 s4 VDD VSS phasegen_dly
 XS5 s4 cs21 VDD VSS phasegen_dly
-XS6 cs20 s6 VDD VSS phasegen_sdly
-XS7 s6 s7 VDD VSS phasegen_sdly
-XS8 s7 s8 VDD VSS phasegen_sdly
-XS9 s8 s9 VDD VSS phasegen_sdly
-XS10 s9 s10 VDD VSS phasegen_sdly
-XS11 s10 s11 VDD VSS phasegen_sdly
-XS12 s11 s12 VDD VSS phasegen_sdly
-XS13 s12 ct60 VDD VSS phasegen_sdly
+XS6 cs20 s6 VDD VSS phasegen_vdly
+XS7 s6 s7 VDD VSS phasegen_vdly
+XS8 s7 s8 VDD VSS phasegen_vdly
+XS9 s8 s9 VDD VSS phasegen_vdly
+XS10 s9 s10 VDD VSS phasegen_vdly
+XS11 s10 s11 VDD VSS phasegen_vdly
+XS12 s11 s12 VDD VSS phasegen_vdly
+XS13 s12 s13 VDD VSS phasegen_vdly
+XS14 s13 cref VDD VSS phasegen_vdly
+XS15 cref s15 VDD VSS phasegen_sdly
+XS16 s15 ctap VDD VSS phasegen_sdly
 
-* sequencer levels, delayed four units (ONx', PARK', INJ')
-XLA1 ONA_L la1 VDD VSS phasegen_dly
-XLA2 la1 la2 VDD VSS phasegen_dly
-XLA3 la2 la3 VDD VSS phasegen_dly
-XLA4 la3 ona_d VDD VSS phasegen_dly
-XLB1 ONB_L lb1 VDD VSS phasegen_dly
-XLB2 lb1 lb2 VDD VSS phasegen_dly
-XLB3 lb2 lb3 VDD VSS phasegen_dly
-XLB4 lb3 onb_d VDD VSS phasegen_dly
-XLP1 PARK_L lp1 VDD VSS phasegen_dly
-XLP2 lp1 lp2 VDD VSS phasegen_dly
-XLP3 lp2 lp3 VDD VSS phasegen_dly
-XLP4 lp3 park_d VDD VSS phasegen_dly
-XLI1 INJ_L li1 VDD VSS phasegen_dly
-XLI2 li1 li2 VDD VSS phasegen_dly
-XLI3 li2 li3 VDD VSS phasegen_dly
-XLI4 li3 inj_d VDD VSS phasegen_dly
+* windows: BRK = c3.!c6 (both banks off, the latches open), RWIN = c2.!c8 (no bank enters
+* reset)
+XI4 c6 c6b VDD VSS phasegen_inv
+XG1 c3 c6b brkb VDD VSS phasegen_nand2
+XI5 brkb brk VDD VSS phasegen_inv
+XI6 c8 c8b VDD VSS phasegen_inv
+XG2 c2 c8b rwinb VDD VSS phasegen_nand2
+
+* the next window's levels, latched in BRK (R19); PARK_L high forces the park at once
+XLA ONA_L brk brkb PARK_L ona_d onaq_b VDD VSS phasegen_lats
+XLB ONB_L brk brkb PARK_L onb_d onbq_b VDD VSS phasegen_latr
+XLP PARK_L brk brkb PARK_L park_d parkq_b VDD VSS phasegen_lats
+XLI INJ_L brk brkb PARK_L inj_d injq_b VDD VSS phasegen_latr
 
 * no bank selected (both ONx' low: before the logic's first event, or a fault of it) is taken
 * as the park: bank A online with its plates shorted, so WE is never left unheld (R6)
@@ -149,17 +173,17 @@ XI22 onaeb ona_e VDD VSS phasegen_inv
 XG22 park_d nob parkeb VDD VSS phasegen_nor2
 XI23 parkeb park_e VDD VSS phasegen_inv
 
-* windows: BRK = c3.!c6 (both banks off), RWIN = c2.!c8 (no bank enters reset)
-XI4 c6 c6b VDD VSS phasegen_inv
-XG1 c3 c6b brkb VDD VSS phasegen_nand2
-XI6 c8 c8b VDD VSS phasegen_inv
-XG2 c2 c8b rwinb VDD VSS phasegen_nand2
 
-* bank switches: ONx = ONx'.!BRK (bank A with the no-bank park)
+* bank switches: ONx = ONx'.!BRK (bank A with the no-bank park); two inverters put the make
+* three gates after the preset's release, so the two never conduct together at ff (R10)
 XG3 ona_e brkb onab VDD VSS phasegen_nand2
-XO1 onab ONA VDD VSS phasegen_drv
+XI25 onab onab1 VDD VSS phasegen_inv
+XI26 onab1 onab2 VDD VSS phasegen_inv
+XO1 onab2 ONA VDD VSS phasegen_drv
 XG4 onb_d brkb onbb VDD VSS phasegen_nand2
-XO2 onbb ONB VDD VSS phasegen_drv
+XI27 onbb onbb1 VDD VSS phasegen_inv
+XI28 onbb1 onbb2 VDD VSS phasegen_inv
+XO2 onbb2 ONB VDD VSS phasegen_drv
 
 * reset switches: RSTx = NAND(NAND(!ONx', !RWIN), !PARK')
 XI7 ona_e onan VDD VSS phasegen_inv
@@ -174,15 +198,21 @@ XG8 rstb1 parkn rstb2 VDD VSS phasegen_nand2
 XI11 rstb2 rstb3 VDD VSS phasegen_inv
 XO4 rstb3 RSTB VDD VSS phasegen_drv
 
-* PGA phases: AZ = NOR(c0, cs21); REF = OR(c9, cs20)
+* preset of OUTP and OUTN to VCMR (R10): PRE = c4.!c6.!PARK', after the break and released
+* at the make; not in the park, where the shorted bank A holds the integrator as a follower
+XG23 c4 c6b parkeb preb VDD VSS phasegen_nand3
+XO22 preb PRE VDD VSS phasegen_drv
+
+* PGA phases: AZ = NOR(c0, cs21); REF = OR(c9, cref): about 250 ns of auto-zero with the
+* plates on the references, then about 14 ns before the taps
 XG9 c0 cs21 az1 VDD VSS phasegen_nor2
 XI12 az1 az2 VDD VSS phasegen_inv
 XO5 az2 AZ VDD VSS phasegen_drv
-XG10 c9 cs20 ref1 VDD VSS phasegen_nor2
+XG10 c9 cref ref1 VDD VSS phasegen_nor2
 XO6 ref1 REF VDD VSS phasegen_drv
 
-* taps: TAP = NOR(c1, ct60); TAPx = TAP.ONx'.!PARK'
-XG11 c1 ct60 tap VDD VSS phasegen_nor2
+* taps: TAP = NOR(c1, ctap); TAPx = TAP.ONx'.!PARK'
+XG11 c1 ctap tap VDD VSS phasegen_nor2
 XG12 tap ona_e parkn tapab VDD VSS phasegen_nand3
 XO7 tapab TAPA VDD VSS phasegen_drv
 XG13 tap onb_d parkn tapbb VDD VSS phasegen_nand3
@@ -237,4 +267,5 @@ Cw11 ITN VSS 30f
 Cw12 IR VSS 30f
 Cw13 IBH VSS 30f
 Cw14 IBL VSS 30f
+Cw15 PRE VSS 50f
 .ends phasegen

@@ -4,20 +4,20 @@
 * WE is the integrator's summing node INN itself (the DDA senses it by a gate). INP of the
 * integrator OTA sits on the quiet VREFL pin net. VOUTP is the PGA OTA's OUTN and VOUTN its
 * OUTP, so that V(VOUTP) - V(VOUTN) = +Iw * Tint / Cint * Cin / Cf for Iw flowing out of WE
-* (docs/blocks.md): the bank's bottom-minus-top voltage rises by Iw*T/Cint, and the PGA gives
+* (doc/blocks.md): the bank's bottom-minus-top voltage rises by Iw*T/Cint, and the PGA gives
 * -(Cin/Cf) times that change on its own OUTP - OUTN.
 * The sequencer's levels (*_L) enter from the logic; CLK is the bench clock pin.
 .subckt readout WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD VSS
 XBIAS IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS bias
 XPG CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L
-+ ONA ONB RSTA RSTB TAPA TAPB AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
++ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
 + VDD VSS phasegen
-XINT VREFL WE OUTP OUTN TA TB TI VCM IB_INT ONA ONB ITN CMA CMB VDD VSS int_core
-XBANK OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB R10U R1N VDD VSS int_banks
+XINT VREFL WE OUTP OUTN TA TB TI VCM VCMR IB_INT ONA ONB ITN CMA CMB VDD VSS int_core
+XBANK OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS int_banks
 XINJ TI VREFR VREFH VREFL IR IBH IBL VDD VSS injector
 * the PGA OTA's OUTP is the pin VOUTN, its OUTN the pin VOUTP
-XPOTA XP XN VOUTN VOUTP VCM IB_PGA CMA CMB VDD VSS pga_ota
+XPOTA XP XN VOUTN VOUTP VCM VCMR IB_PGA CMA CMB VDD VSS pga_ota
 XPSC TP TN XP XN VOUTN VOUTP VCMR VREFR AZ REF GB1 GB2 GB3 VDD VSS pga_sc
 XCTRL VSET REB WE VREFL CE IB_CTRL PEN R1N VDD VSS ctrl_amp
 XREB RE REB IB_REBUF PEN VDD VSS re_buf

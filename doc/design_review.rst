@@ -2,7 +2,7 @@ fathomreadout: second review of the plan
 =========================================
 
 Four cases found by reading the plan and the specification, each checked against the first
-circuit. The first review's faults R1 to R9 and their tests are in ``docs/review.md``.
+circuit. The first review's faults R1 to R9 and their tests are in ``doc/design_review.rst``.
 
 1. The control amplifier's input pairing
 ----------------------------------------
@@ -13,7 +13,7 @@ fully steered, its gm vanishes, and tail mismatch rather than VSET sets CE, so t
 error can reach hundreds of millivolts while benches held near E = 0 all pass.
 
 In the design: ``cells/ctrl_amp.spice`` pairs (VSET +, REB -) and (INN +, VREFL -); both
-differential inputs sit near zero at any E (``docs/blocks.md``). ``benches/pstat.sp`` runs
+differential inputs sit near zero at any E (``doc/blocks.md``). ``benches/pstat.sp`` runs
 E = -100, 0 and +430 mV, each at Iw = 0 and +-10 uA, and the figure is the worst of the nine,
 signed, per mismatch sample. Status: fixed.
 

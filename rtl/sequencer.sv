@@ -1,27 +1,18 @@
 // fathomreadout phase and CDS sequencer.
 //
-// Makes the level signals of the readout on both edges of the bench clock CLK; the analog
-// phase generator (cells/phasegen.spice) owns all sub-edge order and non-overlap.
-//
-// Period k runs from CLK rising edge k to edge k+1. At each rising edge the online bank
-// swaps (ping-pong): the bank that integrated period k-1 is sampled by the PGA, which then
-// amplifies and holds it while CLK is high (phi2). DVALID is high while CLK is high for a
-// valid sample; the user samples VOUTP-VOUTN at DVALID's falling edge (the phase generator
-// holds phi2 for 20 ns after it).
+// Levels only; the analog phase generator (cells/phasegen.spice) owns all sub-edge order.
+// Period k runs from CLK rising edge k to edge k+1 (ping-pong banks). The bank, park and
+// injector levels of the window that starts at a rising edge are set at the falling edge
+// before it (R19), so that they are settled when phasegen latches them inside its break
+// window and no order rests on a race between these flops and phasegen's unit chain.
+// Range, gain and mode levels follow the rising edge; a change discards the samples.
+// DVALID is high while CLK is high for a valid sample; the user samples at its fall.
 //
 // RANGE: 0 = 10 uA (800 kHz, 50 pF), 1 = 100 nA (100 kHz, 4 pF), 2 = 1 nA (1 kHz, 4 pF and
 // the band-limit load), 3 = reserved: the 50 pF set stays online and DVALID stays low.
-// GAIN: 0..3 = x2, x4, x8, x16 on the 100 nA and 1 nA ranges; the 10 uA range is held at x2
-// (the PGA can't settle a higher gain at 800 kHz).
-// TEST: production test mode (bias from the internal resistor, potentiostat off).
-// INJ: with TEST, the charge injector fires one packet per period.
-// OVR: over-range from the comparator on the integrator output, decided at the end of the
-// window; the 50 pF set is then put online for OVR_HOLD periods and the samples are flagged
-// (OVRF) until it has been clear that long.
-// A sample is discarded (DVALID low) for DISCARD periods after reset or any change of range,
-// gain or test mode, so that every valid sample comes from a clean window.
-// RST_N low (asynchronous): the parked state, bank A online with its reset switches closed,
-// so that the working electrode stays held.
+// GAIN: x2, x4, x8, x16 on the 100 nA and 1 nA ranges; the 10 uA range is held at x2 (R7).
+// OVR: the 50 pF set goes online for OVR_HOLD periods and the samples are flagged (OVRF).
+// RST_N low (asynchronous): the park, bank A online with its plates shorted (WE held).
 
 `timescale 1ns / 1ps
 
@@ -36,10 +27,10 @@ module sequencer #(
     input  logic       test,
     input  logic       inj,
     input  logic       ovr,
-    output logic       ona,       // bank A online in this period
-    output logic       onb,       // bank B online in this period
-    output logic       park,      // reset: bank A parked, WE held
-    output logic       inj_en,    // injector fires in this period
+    output logic       ona,       // bank A online in the next period
+    output logic       onb,       // bank B online in the next period
+    output logic       park,      // reset: bank A parked, WE held (ends at a falling edge)
+    output logic       inj_en,    // injector fires in the next period
     output logic       r10u,      // 46 pF sections selected (50 pF banks)
     output logic       r1n,       // 1 nA band-limit load and control-loop band limit
     output logic       gb1,       // PGA Cin +2 Cu
@@ -80,12 +71,24 @@ module sequencer #(
     logic valid_now;
     assign valid_now = !park && !changed && (range_sel != RRES) && (settle_cnt == SW'(DISCARD));
 
+    // bank, park and injector levels for the window that starts at the next rising edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            park   <= 1'b1;
+            ona    <= 1'b1;
+            onb    <= 1'b0;
+            inj_en <= 1'b0;
+        end else begin
+            park   <= 1'b0;
+            // ping-pong; leaving the park, bank B takes the first window
+            ona    <= park ? 1'b0 : ~ona;
+            onb    <= park ? 1'b1 : ~onb;
+            inj_en <= test && inj;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            park       <= 1'b1;
-            ona        <= 1'b1;
-            onb        <= 1'b0;
-            inj_en     <= 1'b0;
             r10u       <= 1'b1;
             r1n        <= 1'b0;
             gb1        <= 1'b0;
@@ -101,15 +104,10 @@ module sequencer #(
             ovrf       <= 1'b0;
             dv_rise_t  <= 1'b0;
         end else begin
-            park     <= 1'b0;
-            // ping-pong; leaving the park, bank B takes the first window
-            ona      <= park ? 1'b0 : ~ona;
-            onb      <= park ? 1'b1 : ~onb;
             range_q  <= range_sel;
             gain_q   <= gain_eff;
             test_q   <= test;
             test_l   <= test;
-            inj_en   <= test && inj;
 
             ovr_cnt  <= ovr_cnt_next;
             forced_q <= forced_next;

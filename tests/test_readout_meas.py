@@ -91,6 +91,146 @@ def test_test_gain_rejects_zero_itest():
         rm.test_gain_error_pct(0.1, 0.0, 0.0, 0.5, 0.0, 1e-9, 0.0)
 
 
+PATTERN = (1, 0, 0, 1, 0, 1, 1, 0)
+
+
+def test_decks_pattern_is_this_and_balanced():
+    import gen_test_decks
+    assert tuple(gen_test_decks.PATTERN) == PATTERN
+    on, off = rm.state_means(PATTERN, [float(s) for s in PATTERN])
+    assert (on, off) == (1.0, 0.0)
+
+
+def test_state_means_cancel_quadratic_drift():
+    # reads = 0.2 V packet when on, plus a drift a + b k + c k^2: the means differ by the
+    # packet alone (on, off, off, on, off, on, on, off has equal sums of k and of k^2)
+    drift = [0.01 + 0.003 * k - 0.0004 * k * k for k in range(8)]
+    reads = [d + 0.2 * s for d, s in zip(drift, PATTERN)]
+    on, off = rm.state_means(PATTERN, reads)
+    assert on - off == pytest.approx(0.2, abs=1e-12)
+    # on and off swapped: the sign flips
+    on, off = rm.state_means([1 - s for s in PATTERN], reads)
+    assert on - off == pytest.approx(-0.2, abs=1e-12)
+
+
+def test_state_means_reject_unbalanced_or_bad_pattern():
+    with pytest.raises(rm.MeasError):
+        rm.state_means((1, 1, 0, 0), (0.0, 0.0, 0.0, 0.0))     # a linear drift would stay
+    with pytest.raises(rm.MeasError):
+        rm.state_means((1, 0, 0), (0.0, 0.0, 0.0))             # unequal counts
+    with pytest.raises(rm.MeasError):
+        rm.state_means((1, 0, 0, 2), (0.0, 0.0, 0.0, 0.0))     # not a state
+    with pytest.raises(rm.MeasError):
+        rm.state_means((1, 0, 0, 1), (0.0, 0.0, 0.0))          # lengths differ
+    with pytest.raises(rm.MeasError):
+        rm.state_means((), ())
+
+
+def _test_log(err_pct=0.5, pattern=PATTERN, fs=800e3, ctest=1.05e-12, dv=0.499,
+              g_ext=50e3, drift=(0.002, -0.0003, 0.00002)):
+    """A test bench's samples with a known answer: the test-mode gain err_pct above the
+    external gain g_ext (V/A), with drift on the test copy's and external copies' reads."""
+    itest = ctest * dv * fs
+    g_test = g_ext * (1 + err_pct / 100)
+    v = {"fs": repr(fs), "ctest": repr(ctest), "dv_ref": repr(dv), "i_ext_hi": "4e-07",
+         "i_ext_lo": "0", "n_read": str(len(pattern))}
+    for k, s in enumerate(pattern):
+        d = drift[0] + drift[1] * k + drift[2] * k * k
+        v[f"inj_{k + 1}"] = str(s)
+        v[f"v_test_{k + 1}"] = repr(0.01 + d + s * g_test * itest)
+        v[f"v_ext_hi_{k + 1}"] = repr(0.03 + 4e-7 * g_ext + (0.0001 if k % 2 else -0.0001))
+        v[f"v_ext_lo_{k + 1}"] = repr(0.03 + (0.0001 if k % 2 else -0.0001))
+    return v
+
+
+def test_bench_test_known_answer():
+    # a quadratic drift cancels from the whole pattern, a linear one from each half
+    f = dict(rm.bench_test(_test_log(err_pct=0.5)))
+    assert f["itest_a"] == pytest.approx(1.05e-12 * 0.499 * 800e3, rel=1e-12)
+    assert f["err_pct"] == pytest.approx(0.5, abs=1e-9)
+    f = dict(rm.bench_test(_test_log(err_pct=0.5, drift=(0.002, -0.0003, 0.0))))
+    assert f["err_pct"] == pytest.approx(0.5, abs=1e-9)
+    assert f["err_half1_pct"] == pytest.approx(0.5, abs=1e-9)
+    assert f["err_half2_pct"] == pytest.approx(0.5, abs=1e-9)
+    f = dict(rm.bench_test(_test_log(err_pct=-0.8)))
+    assert f["err_pct"] == pytest.approx(-0.8, abs=1e-9)
+
+
+def test_bench_test_catches_factor_two_and_swapped_states():
+    v = _test_log(err_pct=0.0)
+    v["ctest"] = repr(2 * 1.05e-12)               # Itest twice the packet's: gain read half
+    assert dict(rm.bench_test(v))["err_pct"] == pytest.approx(-50.0, abs=1e-9)
+    v = _test_log(err_pct=0.0)
+    v["dv_ref"] = repr(0.499 / 2)
+    assert dict(rm.bench_test(v))["err_pct"] == pytest.approx(100.0, abs=1e-9)
+    v = _test_log(err_pct=0.0)
+    for k, s in enumerate(PATTERN):                # on and off swapped in the log
+        v[f"inj_{k + 1}"] = str(1 - s)
+    assert dict(rm.bench_test(v))["err_pct"] == pytest.approx(-200.0, abs=1e-9)
+    v = _test_log(err_pct=0.0)
+    v["v_ext_hi_3"], v["v_ext_lo_3"] = v["v_ext_lo_3"], v["v_ext_hi_3"]
+    # one external read swapped: 2 of 8 reads' worth of the step lost, -25 % of g_ext
+    assert dict(rm.bench_test(v))["err_pct"] == pytest.approx(100 / 0.75 - 100, abs=1e-9)
+
+
+def test_bench_test_halves_show_unsettled_reads():
+    # the first half's packet 2 % larger, the second's exact: the mean is 1 %, each half its own
+    v = _test_log(err_pct=0.0, drift=(0.0, 0.0, 0.0))
+    for k in range(4):
+        if PATTERN[k]:
+            x = float(v[f"v_test_{k + 1}"]) - 0.01
+            v[f"v_test_{k + 1}"] = repr(0.01 + 1.02 * x)
+    f = dict(rm.bench_test(v))
+    assert f["err_half1_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert f["err_half2_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert f["err_pct"] == pytest.approx(1.0, abs=1e-9)
+    # and the other way round
+    v = _test_log(err_pct=0.0, drift=(0.0, 0.0, 0.0))
+    for k in range(4, 8):
+        if PATTERN[k]:
+            x = float(v[f"v_test_{k + 1}"]) - 0.01
+            v[f"v_test_{k + 1}"] = repr(0.01 + 1.02 * x)
+    f = dict(rm.bench_test(v))
+    assert f["err_half1_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert f["err_half2_pct"] == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("key,value", [
+    ("v_test_5", None), ("v_ext_lo_8", None), ("inj_2", None), ("n_read", None),
+    ("v_test_5", "0.1x"), ("inj_2", "on"), ("inj_2", "2"), ("n_read", "7.5"), ("n_read", "1"),
+    ("n_read", "9"), ("ctest", "0"), ("dv_ref", "-0.5"), ("dv_ref", "nan"), ("fs", "inf")])
+def test_bench_test_fails_on_missing_or_garbled(key, value):
+    v = _test_log()
+    if value is None:
+        del v[key]
+    else:
+        v[key] = value
+    with pytest.raises(rm.MeasError):
+        rm.bench_test(v)
+
+
+def test_bench_test_fails_on_unbalanced_log():
+    v = _test_log(pattern=(1, 1, 0, 0, 0, 0, 1, 1))
+    v["inj_2"], v["inj_3"] = "0", "1"             # (1, 0, 1, 0, ...): a linear drift stays
+    with pytest.raises(rm.MeasError):
+        rm.bench_test(v)
+
+
+def test_test_cli_prints_figures_and_fails_on_garbled(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{k} = {x}\n" for k, x in _test_log(err_pct=0.25).items()))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "readout_meas.py"),
+                        "test10u", str(log)], capture_output=True, text=True)
+    assert r.returncode == 0
+    f = dict(ln.split(" = ") for ln in r.stdout.splitlines())
+    assert float(f["err_pct"]) == pytest.approx(0.25, abs=1e-4)
+    log.write_text(log.read_text().replace("v_test_4 = ", "v_test_4 = x"))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "readout_meas.py"),
+                        "test1n", str(log)], capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "err_pct" not in r.stdout
+
+
 # ------------------------------------------------------------------ leakage
 
 def test_input_current_sign_and_size():
@@ -379,3 +519,20 @@ def test_noise1n_cli_fails_on_wrong_corner_temperature(tmp_path):
     r = _run_noise_cli(tmp_path, temp="70")
     assert r.returncode == 1
     assert "noise_pa" not in r.stdout
+
+
+def test_test10u_recorded_case():
+    # a recorded test10u log (tt): the figures that signoff's post printed for it
+    f = dict(rm.bench_test(rm.read_values(os.path.join(CASES, "test10u_tt.log"))))
+    assert f["itest_a"] == pytest.approx(3.99255e-07, rel=1e-5)
+    assert f["err_pct"] == pytest.approx(2.2312, abs=1e-3)
+    assert f["err_half1_pct"] == pytest.approx(1.81608, abs=1e-3)
+    assert f["err_half2_pct"] == pytest.approx(2.65193, abs=1e-3)
+
+
+def test_bench_test_one_group_has_no_halves():
+    # on, off, off, on alone: the figure, and no halves (on, off and off, on are not balanced)
+    f = dict(rm.bench_test(_test_log(err_pct=-0.3, pattern=(1, 0, 0, 1),
+                                     drift=(0.002, -0.0003, 0.0))))
+    assert f["err_pct"] == pytest.approx(-0.3, abs=1e-9)
+    assert "err_half1_pct" not in f and "err_half2_pct" not in f

@@ -103,6 +103,40 @@ def test_gain_error_pct(v_on, v_off, i_test, v_ext_hi, v_ext_lo, i_ext_hi, i_ext
     return (g_test / g_ext - 1.0) * 100.0
 
 
+def _balanced(states):
+    on = [k for k, s in enumerate(states) if s == 1]
+    off = [k for k, s in enumerate(states) if s == 0]
+    return bool(on) and len(on) == len(off) and sum(on) == sum(off)
+
+
+def state_means(states, reads):
+    """Means of the reads taken with the injector on (state 1) and off (state 0), R14.
+
+    states and reads are in window order. The pattern must be balanced, as production test's
+    on, off, off, on is: as many windows of each state, and the same sum of window positions,
+    so that a drift linear in time cancels from on minus off. Anything else fails.
+    """
+    states, reads = list(states), list(reads)
+    if len(states) != len(reads):
+        raise MeasError("the injector pattern and the reads differ in length")
+    if any(s not in (0, 1) for s in states):
+        raise MeasError(f"an injector state is neither 0 nor 1: {states}")
+    on = [k for k, s in enumerate(states) if s == 1]
+    off = [k for k, s in enumerate(states) if s == 0]
+    if not on or len(on) != len(off):
+        raise MeasError(f"the injector pattern is not balanced: {states}")
+    if sum(on) != sum(off):
+        raise MeasError(f"the injector pattern does not cancel a linear drift: {states}")
+    return (sum(reads[k] for k in on) / len(on), sum(reads[k] for k in off) / len(off))
+
+
+def mean(values):
+    vals = list(values)
+    if not vals:
+        raise MeasError("no values to average")
+    return sum(vals) / len(vals)
+
+
 def input_current(v_out, g_ideal):
     """The input current that the chain reports for an output voltage, A."""
     if not g_ideal > 0:
@@ -187,14 +221,46 @@ def bench_chain3(v):
     return out
 
 
+def _test_reads(v):
+    """The test benches' reads in window order: injector states, test copy, both external
+    copies. n_read must be a whole number of windows, two or more."""
+    (n,) = need(v, "n_read")
+    if n != int(n) or n < 2:
+        raise MeasError(f"n_read must be a whole number of two or more, got {n}")
+    n = int(n)
+    idx = range(1, n + 1)
+    states = need(v, *(f"inj_{j}" for j in idx))
+    return (states, need(v, *(f"v_test_{j}" for j in idx)),
+            need(v, *(f"v_ext_hi_{j}" for j in idx)), need(v, *(f"v_ext_lo_{j}" for j in idx)))
+
+
+def test_reads_error_pct(states, v_test, v_ext_hi, v_ext_lo, i_test, i_ext_hi, i_ext_lo):
+    """Test-mode gain error from a balanced run of reads: the test copy's on and off means
+    (state_means), each external copy's mean over the same windows."""
+    v_on, v_off = state_means(states, v_test)
+    return test_gain_error_pct(v_on, v_off, i_test, mean(v_ext_hi), mean(v_ext_lo),
+                               i_ext_hi, i_ext_lo)
+
+
 def bench_test(v):
-    fs, ctest, dv, v_on, v_off, v_ext_hi, v_ext_lo, i_ext_hi, i_ext_lo = need(
-        v, "fs", "ctest", "dv_ref", "v_on", "v_off", "v_ext_hi", "v_ext_lo",
-        "i_ext_hi", "i_ext_lo")
+    fs, ctest, dv, i_ext_hi, i_ext_lo = need(v, "fs", "ctest", "dv_ref", "i_ext_hi", "i_ext_lo")
+    for name, x in (("fs", fs), ("ctest", ctest), ("dv_ref", dv)):
+        if not x > 0:
+            raise MeasError(f"{name} must be positive, got {x}")
+    states, vt, vh, vl = _test_reads(v)
     i_test = ctest * dv * fs
-    return [("itest_a", i_test),
-            ("err_pct", test_gain_error_pct(v_on, v_off, i_test, v_ext_hi, v_ext_lo,
-                                            i_ext_hi, i_ext_lo))]
+    out = [("itest_a", i_test),
+           ("err_pct", test_reads_error_pct(states, vt, vh, vl, i_test, i_ext_hi, i_ext_lo))]
+    # each half of the reads alone, when both halves are balanced (the decks' on, off, off, on,
+    # off, on, on, off is): their difference shows reads that are not settled. Each half cancels
+    # only a linear drift; the figure above, over all the reads, also a quadratic one.
+    n = len(states)
+    h = n // 2
+    if n % 2 == 0 and _balanced(states[:h]) and _balanced(states[h:]):
+        for tag, part in (("err_half1_pct", slice(0, h)), ("err_half2_pct", slice(h, n))):
+            out.append((tag, test_reads_error_pct(states[part], vt[part], vh[part], vl[part],
+                                                  i_test, i_ext_hi, i_ext_lo)))
+    return out
 
 
 def bench_leak(v):

@@ -1,4 +1,4 @@
-* fathomreadout bench levels and the capacitance replica (architecture.md, docs/blocks.md)
+* fathomreadout bench levels and the capacitance replica (architecture.md, doc/blocks.md)
 * VREFL 0.40 V, VREFH 0.90 V and VSET = VREFL + ecell, each through 100 ohm (counted as
 * noisy); IBIAS 2 uA into the pin. The deck sets .param ecell (and nullg, see below).
 VVREFL vrefl_s 0 0.40

@@ -1,10 +1,10 @@
 // fathomreadout: self-checking bench of the sequencer around a reference model.
 //
 // The reference model below is written from the sequencer's contract (rtl/sequencer.sv
-// header and docs/blocks.md), period by period, in plain integers; it shares no code with
+// header and doc/blocks.md), period by period, in plain integers; it shares no code with
 // the RTL. A fixed-seed random stream of RANGE, GAIN, TEST, INJ and OVR, with resets, drives
-// both; every output is compared at each rising edge (after the flops) and at each falling
-// edge (DVALID's fall). The bench prints "failures = N" and the counts of what it saw, so
+// both; every output is compared after each rising edge and after each falling edge (the
+// bank, park and injector levels move at the falling edge, R19; DVALID falls there). The bench prints "failures = N" and the counts of what it saw, so
 // that a stream that never exercised a case is visible.
 
 `timescale 1ns / 1ps
@@ -34,8 +34,16 @@ module tb_sequencer;
         m_hold = 0; m_forced = 0; m_clean = 0;
     endtask
 
+    // one falling edge: the bank, park and injector levels of the next period (R19)
+    task automatic model_fall(int tst, int ij);
+        m_ona    = m_park ? 0 : 1 - m_ona;
+        m_park   = 0;
+        m_inj_en = tst & ij;
+        m_dvalid = 0;                                   // DVALID falls with CLK
+    endtask
+
     // one rising edge with the inputs present at it
-    task automatic model_rise(int rng, int gn, int tst, int ij, int ov);
+    task automatic model_rise(int rng, int gn, int tst, int ov);
         int geff, chg, valid, low_range;
         low_range = (rng == 1) || (rng == 2);
         geff = low_range ? gn : 0;                      // x2 only on the 10 uA range
@@ -48,11 +56,8 @@ module tb_sequencer;
         m_forced = (m_hold > 0) && low_range;
         if (m_park || chg) m_clean = 0;
         else if (m_clean < DISCARD) m_clean = m_clean + 1;
-        m_ona   = m_park ? 0 : 1 - m_ona;
-        m_park  = 0;
         m_range = rng; m_gain = geff; m_test = tst;
         m_test_l  = tst;
-        m_inj_en  = tst & ij;
         m_r10u    = (rng == 0) || (rng == 3) || m_forced;
         m_r1n     = (rng == 2) && !m_forced;
         m_gb      = geff;
@@ -120,7 +125,7 @@ module tb_sequencer;
             if (!rst_n) begin
                 // still in reset: no edge reaches the model
             end else begin
-                model_rise(range_sel, gain_sel, test, inj, ovr);
+                model_rise(range_sel, gain_sel, test, ovr);
             end
             #1 compare_all();
             if (dvalid) n_valid++;
@@ -128,10 +133,8 @@ module tb_sequencer;
             if (inj_en) n_inj++;
             n_range[range_sel]++;
             #9 clk = 1'b0;
-            #1 begin
-                m_dvalid = 0;                // DVALID falls with CLK
-                compare_all();
-            end
+            model_fall(test, inj);
+            #1 compare_all();
             // an occasional asynchronous reset in the low phase
             if (rnd(1000) < 4) begin
                 #2 rst_n = 1'b0;

@@ -31,9 +31,9 @@ with Iw the current out of the WE pin into the cell.
         every sub-edge order) --> every switch
 ```
 
-Blocks, ports and the switch order: `docs/blocks.md`. The review of the plan and its tests:
-`docs/review.md` and `doc/design_review.rst`. Design failures met and their fixes:
-`docs/failures.md`.
+Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and its tests:
+`doc/design_review.rst` and `doc/design_review.rst`. Design failures met and their fixes:
+`doc/failures.md`.
 
 ## Results
 

@@ -87,24 +87,24 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   30 us reset took as many points as the clocked periods. Fix: an explicit maximum step.
 
 - **No operating point at ss_cold.** chain10u, intota, test benches, ss_cold: gmin and source
-  stepping fail and the transient operating point never settles once the CM keepers are in;
-  int_core without its keeper converges there. First cause found: the keeper's regular-threshold
-  NMOS pair had no tail headroom at 0 C (gates at 0.65 V); lvt devices mended that, and the
-  operating point still fails. Left: the pseudo-resistors' conduction at 0 C, or a keeper with a
-  sense that has a DC path. Open, listed in signoff/pending.
+  stepping failed once the CM keepers were in. Cause, found in the second circuit: the keeper's
+  tail, nfet_01v8 w=0.42 l=20, has no DC solution at ss and 0 C whenever its Vds is under about
+  0.15 V, even alone with fixed voltages on it (not the pseudo-resistors). Fix: a new keeper
+  (R12, R16: source followers into a poly resistor pair, the average compared once with VCM)
+  with its tail at w=0.5 l=20; intota, stabint, stabpga and startup find their operating point at
+  ss_cold.
 - **VCM 45 to 47 mV high after start-up.** startup, tt and ff_hot: the integrator CMFB's 5 pF
-  switched capacitors are charged from VCM each period, and the VCM divider (high resistance,
-  20 pF of decoupling) is kicked by them while the output CM settles. Open: buffer VCM for the
-  CMFBs, or more decoupling.
+  switched capacitors were charged from VCM each period and kicked the VCM divider. Fix (R13):
+  both SC-CMFBs refresh from VCMR, the buffered copy; startup reads VCM within 0.3 uV of its
+  divider value at every corner.
 - **The leak bench stops in the co-simulation.** leak, ff_hot, 1 kHz: ngspice reports a time
   reversal in the Icarus shim when it backs off a step after the logic has moved on. Open: a
   smaller maximum step around the clock edges, or the Verilator route for that deck.
 - **The low ranges are slow.** chain100n, chain3, tt: with a 4 pF bank against about 210 pF on
   WE, the integrator's feedback factor is about 2 % and its loop crosses over at tens of kHz
-  (GBW 1.75 MHz against a 6 MHz target), so the kicks of the bank swap and of the PGA taps (16 pF
-  at x16) have not settled at a window's end: 100 nA reads -5 % at x2 and -34 % at x16. Open:
-  a faster integrator OTA on the low ranges.
-
+  (GBW 1.75 MHz against a 6 MHz target), so a disturbance of WE decays over microseconds. In
+  the second circuit most of the memory this caused came from the causes below (the swap race,
+  the floating PGA plates, the reads right after steps); the OTA itself is unchanged (open).
 - **CI refused an accepted verdict.** .ci/run, second clean-clone run: `signoff run` ended
   SIGNOFF OPEN, but the script compared the whole last line with "SIGNOFF OPEN", and the line
   goes on with the counts. Fix: match the verdict's first words.
@@ -122,3 +122,78 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
 - **Bench variable lost across operating points.** bias_tb: each `op` opens a new plot, so a
   running worst held in a vector vanished. Fix: the value crosses plots through `set` and the
   `const` plot.
+
+## Second circuit (review repairs R10 to R19)
+
+- **Make-before-break in the whole chain (R19).** chain100n, tt: the sequencer's levels reached
+  phasegen inside its break window, through the bridges' default 1 ns delay, so both banks were
+  on for 70 to 200 ps at every edge. Fix: the sequencer sets the bank, park and injector levels
+  at the falling edge before the window; phasegen latches them inside its break window (latches
+  forced to the park while PARK_L is high); the bridges carry explicit delays. phasegen and
+  chain100n count one break and one make per edge.
+- **Preset and make overlapped at ff_hot.** phasegen, ff_hot: PRE fell one gate before the
+  make, and the two switches' gates overlapped at a third of the supply (product 0.11 of
+  VDD^2). Fix: two inverters in the make path (0.04 at ss_cold, 0.08 at ff_hot).
+- **Banks both on before the reset at power-up.** phasegen, ss_cold and ff_hot: the new latches
+  come up in any state at the operating point, until the reset reaches them 22 ns later. Not a
+  fault of the circuit (both banks in feedback hold WE); the swap is counted from 100 ns.
+- **The PGA's plates carried its last output into INN (R4 again).** chain100n, tt: at x16 the
+  windows alternated +-1.1 V; at x2 the reads after a step went -0.46, -0.33, -0.36 V. Cause:
+  REF fell before the auto-zero closed, so the bottom plates sat on the floating tap node and
+  followed the virtual grounds' phi2 excursion; the Kelvin tap then moved Cin times that into
+  the bank. The architecture's order (plates off, auto-zero, taps) leaves the plate floating.
+  Fix: the plates stay on their references while the auto-zero settles; REF falls just before
+  the taps close.
+- **The N tap still took 53 fC a window.** chain100n, tt, +80 nA at x2 (a zero-volt source in
+  series with the N tap): the PGA's outputs had not settled 50 ns after the auto-zero closed
+  (14 mV left), and WE was still 3 mV off after the integrator CMFB's kick at the falling edge.
+  Fix: REF falls about 200 ns and the taps close about 210 ns after the falling edge (tt;
+  310 ns at ss_cold, 165 ns at ff_hot). x2 on 100 nA then reads +1.2 % on steady windows.
+- **Reads after steps carried the WE sense's low-pass.** chain100n, tt: with the 5 kHz low-pass
+  (R15) the WE sense follows a change of WE's offset Iw*Zin with 32 us, and the cell's interface
+  moves with it for several windows. Fix: gain reads on windows late after each step, with the
+  window before printed beside them; the step row is not built yet (listed).
+- **x16 on 100 nA reads half.** chain100n, tt: -52 % on windows 30 to 40 us after the steps
+  (x2 +1.2 %). The bank takes about a third of the window's charge; cause not found yet (open,
+  listed with chain_100n).
+- **Start-up read RE 56 mV off.** startup, tt: the control amplifier's WE-sense low-pass (0.8
+  MOhm, 40 pF) starts from 0 V and takes 32 us a time constant; the bench read 6 us after the
+  clock started. Fix: the bench holds the reset 230 us, five time constants (start-up time in
+  the datasheet); started = 1 at every corner.
+- **Keeper tail without a DC solution at ss, 0 C.** See "No operating point at ss_cold" above.
+- **Phase margins read a turn too high.** stabint, stabpga, with the new keepers: 416.9 and
+  446.0 deg (true 56.9 and 86.0): the unwrapped phase started a turn away. Fix: margin = 180 -
+  |phase| with the phase wrapped to +-180 deg, in both decks and their check decks.
+- **PGA output CM 14 to 31 mV under VCM while clocked.** The SC-CMFB is proportional, and the
+  L = 1 sources deliver about 2 uA less than their ratio. Fix: fixed sinks w=41 instead of 45
+  (-9 to +6 mV).
+- **Integrator output CM -19 mV at full scale, 10 uA, tt.** int_tb: the SC-CMFB's proportional
+  error while the controlled sinks carry Iw/2; the keeper (0.8 uS) is weak against the SC loop at
+  800 kHz. Open: more controlled-sink gm, or a stronger keeper once the CM margin has room.
+- **Nulling resistor from a wrong sheet value.** stabpstat: res_high_po l=20 taken for 3.4 kOhm
+  gave about 19 kOhm (325 Ohm/sq plus the ends); the Miller zero fell to 200 kHz and the loop
+  crossed at 10 MHz with negative margin. Fix: l=4.5 (ctrl_amp) and l=5 (re_buf).
+- **Control amplifier out of headroom at VSET = 0.30 V.** stabpstat, ff_hot: the degenerated
+  mirror's diode put the REB-side input device in triode, 7 to 14 mV of error. Fix: input W/L
+  160, one mirror per pair at 12.5 uA a device, W/L 120 mirrors with 0.1 V of degeneration,
+  the second stage sized so that Y matches D1A.
+- **An lvt tail at Vgs = 0 is not off at ff, 70 C.** It leaked unevenly into Y through the
+  floating pair 2: about 4 mV of offset on the 1 nA range. Fix: a regular-Vt series switch.
+- **A fixed RC on INN adds kT/C on the 1 nA range.** An always-connected 40 pF low-pass would
+  add about 0.4 fC to every window. Fix: on R1N the resistor's far end opens and the capacitor
+  is held at VREFL.
+- **Potentiostat noise over its target.** stabpstat .noise, tt: 28 nV/rtHz at 1 kHz and about
+  190 nV/rtHz at 10 Hz referred to RE - WE, against 15 nV/rtHz with a corner under 10 Hz: the
+  kit's PMOS-lvt flicker noise at 1000 um2 a device. Open.
+- **pstat error proportional to Iw on 10 uA.** pstat, tt, nominal: -4.6 to +4.2 mV at +-10 uA,
+  about 0.43 mV/uA, as if the WE sense did not cancel the parked follower's offset. Open.
+- **Test-mode benches read one window each right after reset (R14).** test10u +1092 %. Fix: 8
+  reads in a balanced pattern (on, off, off, on, off, on, on, off), after the settling windows.
+- **The test copy's open WE pin went to ground through 100 MOhm.** test1n: 4 nA from the
+  summing node, four times the range; the copy sat at 1.2 V. Fix: 10 GOhm to VREFL.
+- **Test decks on the default sparse solver.** test10u took 1189 s against 671 s with KLU.
+  Fix: `.options klu` in the test decks and in pstat.
+- **The 1 nA test deck's external copies come up at -1.34 V.** test1n, tt: the operating point
+  goes to the rail with the current cells (with the old WE pad path, or at ff_hot, it fails).
+  Open.
+

@@ -1,0 +1,83 @@
+# fathomreadout: blocks, ports and switch timing
+
+One block a file in `cells/`, one `.subckt` named as the file (local helper subcircuits, such as
+a transmission gate, may sit in the same file under the block's name as prefix,
+`int_banks_tg`). Every block runs from VDD/VSS (1.62 to 1.98 V), on sky130 1.8 V devices
+(`sky130_fd_pr__nfet_01v8`, `__pfet_01v8`, `__pfet_01v8_lvt`, `__nfet_01v8_lvt`), MIM
+capacitors `sky130_fd_pr__cap_mim_m3_1` and poly resistors `sky130_fd_pr__res_high_po_*`.
+Every MOS carries ad/as/pd/ps. Estimated wire loads are plain capacitors named `Cw*` with the
+comment "estimated wire load"; they go once the block is drawn.
+
+## Conventions
+
+- **Control inputs** are single-rail logic levels, active high, 0 / VDD, with real edges. A block
+  makes the complements it needs with its own local inverters.
+- **Bias currents** `IB` are 2 uA flowing *into* the block, sourced by the bias block's PMOS
+  mirror; the block sinks them in its own diode-connected NMOS and derives every bias it needs.
+- **Levels (bench, typical)**: VREFL 0.40 V (the working-electrode potential, quiet pin net),
+  VREFH 0.90 V, VCM 0.65 V (midpoint of VREFL and VREFH), VSET = VREFL + E.
+- **Sign**: Iw is the current flowing *out of* the WE pin into the cell. Vout = V(VOUTP) -
+  V(VOUTN) = Iw * Tint / Cint * Cin / Cf (equation (1)). The injector's packet is a positive Iw.
+
+## Ports
+
+| cell | ports (in order) | notes |
+|---|---|---|
+| bias | `IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS` | IBIAS: the bench sources 2 uA into the pin. TEST high: master current from a poly resistor off VREFH. VCM: poly divider VREFL..VREFH, MIM-decoupled, feeds CMFBs and the buffers only. VCMR, VREFR: class-AB buffers of VCM and VREFL (about 35 uA each) that carry the bank reset charge (R1). IB_*: 2 uA each, sourced out |
+| int_core | `INP INN OUTP OUTN TA TB TI VCM VCMR IB ONA ONB ITN CMA CMB VDD VSS` | FD folded-cascode OTA, PMOS inputs about 1000 um2 each, SC-CMFB on CMA/CMB refreshed from VCMR (R13), CM keeper against VCM (R12, R16); switches on INN: TA-INN (ONA), TB-INN (ONB), TI-INN (ITN) |
+| int_banks | `OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS` | OUTP and OUTN preset to VCMR on PRE (R10); per bank X: C4 (4 pF) TX-BX always, C46 (46 pF) TX to a bottom node switched to BX (R10U) or to VCMR (else); BX-OUTP (ONX); reset TX-VREFR and BX-VCMR (RSTX); Kelvin taps BX-TP and TX-TN (TAPX); band-limit load on OUTP and OUTN (R1N) |
+| injector | `TI VREFR VREFH VREFL IR IBH IBL VDD VSS` | Ctest 1 pF MIM from TI to the bottom node; TI-VREFR (IR), bottom-VREFH (IBH), bottom-VREFL (IBL) |
+| pga_ota | `INP INN OUTP OUTN VCM VCMR IB CMA CMB VDD VSS` | FD folded cascode, same topology as the integrator OTA, SC-CMFB refreshed from VCMR, CM keeper against VCM |
+| pga_sc | `TP TN XP XN OUTP OUTN VCMR VREFR AZ REF GB1 GB2 GB3 VDD VSS` | XP/XN: the PGA OTA's inputs INP/INN; OUTP/OUTN: its outputs. P side: Cin from TP to XP, Cf from OUTN to XP; N side: Cin from TN to XN, Cf from OUTP to XN. Cu = 1 pF, Cf = Cu. Cin = 2 Cu fixed + 2 Cu (GB1) + 4 Cu (GB2) + 8 Cu (GB3): x2, x4, x8, x16. AZ: XP-OUTN and XN-OUTP shorted (auto-zero). REF: TP to VCMR, TN to VREFR (phi2). An unselected Cin section keeps its bottom plate on its reference in both phases and its top plate leaves XP/XN for VCMR (otherwise its 14 pF would stay on the summing node and cut the feedback factor at x2 from about 0.29 to 1/17) |
+| ctrl_amp | `VSET REB INN VREFL CE IB EN R1N VDD VSS` | two-stage Miller, differential-difference input, PMOS-lvt pairs about 1000 um2 each: pair 1 (VSET +, REB -), pair 2 (INN +, VREFL -), so that each pair works near zero differential input at any E; CE = A * ((VSET - REB) + (INNF - VREFL)), INNF = INN through a 5 kHz low-pass (R15); pairs at 12.5 uA a device, degenerated mirrors, one 50 pF Miller capacitor on every range. EN low: off, CE high-Z. R1N high: pair 2's tail off and INNF held at VREFL, the loop senses RE alone (R11) |
+| re_buf | `RE OUT IB EN VDD VSS` | unity buffer, PMOS-lvt input pair about 1000 um2 at 12.5 uA a device, degenerated mirror; EN low: off |
+| phasegen | `CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN VDD VSS` | transistor gates and delay chains; makes every sub-edge order below from CLK and the sequencer's levels (`*_L`); latches the bank, park and injector levels inside its break window (R19) |
+| readout (top) | `WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK ONA_L ... TEST_L VDD VSS` | wires the cells; not a listed cell; .included by the decks |
+
+## Switch timing (per period T; CLK from the bench, about 50 % duty)
+
+The sequencer sets the bank, park and injector levels of the window that starts at a rising
+edge at the falling edge before it (R19); phasegen latches them inside its break window, so no
+order rests on the logic's delay. The CMFB phases: CMA while CLK is high (inside phi2), CMB
+while CLK is low (inside phi1), never overlapping. Times are after CLK crosses mid-supply, at
+tt (phasegen bench): a unit of the delay chain is about 0.5 ns; the order holds at every corner
+since every phase is a gate of delayed copies of CLK.
+
+CLK rising, in this order:
+
+1. AZ off: the PGA's top plates open, the sample (c0, about 0.7 ns)
+2. TAPx off the outgoing bank (c1)
+3. RSTy off: the incoming bank leaves reset (c2)
+4. ONx off: the outgoing bank leaves INN and OUTP (break, c3); the latches take the next
+   window's levels
+5. PRE: OUTP and OUTN preset to VCMR (c4 to c6, about 0.9 ns, R10)
+6. ONy on: the incoming bank joins (make, c6 and three gates), after PRE is released;
+   t_gap = (6) - (1), 2.9 ns at tt
+7. injector fires, when INJ: IBH off (c5), IR off (c6), ITN on (c7), IBL on (c8)
+8. RSTx on for the outgoing bank (c8); REF on: the PGA amplifies (phi2, c9)
+
+CLK falling: the PGA output is valid while CLK is high; the user samples it at CLK's falling
+edge (DVALID's), and phi2 is held about 20 ns after that edge (hold time). Then:
+
+1. injector top off INN (ITN off, c0), bottom off VREFL (IBL, c1), on VREFH (IBH, c5), top
+   to VREFR (IR on, c6)
+2. AZ on (about 22 ns): the PGA auto-zeroes with its bottom plates still on the references
+3. REF off (about 200 ns at tt): the plates leave the references once the auto-zero and the
+   integrator CMFB's kick on WE have settled (a plate that moves while the N tap is closed
+   moves Cin times that into INN: R4)
+4. TAPy on the online bank (about 210 ns at tt; 165 ns at ff_hot, 310 ns at ss_cold)
+
+Park (RST_N low, or no bank latched): bank A online (ONA) with its reset level RSTA high as
+well; int_banks decodes ON and RST both high as the park and shorts the bank's plates with a
+T-switch, so the integrator is a follower and holds WE where it holds it while integrating;
+bank B in reset; no preset. PARK_L sets phasegen's latches at once; the park ends at the first
+rising edge after the falling edge that clears it. phasegen takes "no bank latched" as the
+park too, so WE is never left unheld, whatever the logic gives (R6).
+
+## Common-mode loops
+
+Both OTAs' switched-capacitor CMFBs set the output CM while clocked, refreshed from VCMR (R13).
+Each OTA also has a CM keeper, a weak continuous-time loop into the CMFB node, so that the CM is
+defined at DC and with the clock stopped: source followers on both outputs into a poly
+resistor pair, whose midpoint is compared once with a replica follower on VCM (R12, R16),
+about 2.5 uA; it is a slow integral term under the switched-capacitor loop.
