@@ -18,6 +18,9 @@ chain100n: whole circuit, 100 nA range at x2 and x16, gain against equation (1)
 * macro holds WE with its integrator as a follower while the control loop and the cell settle
 * from the operating point. The cell current ramps up between 1 and 2 us, once the reset
 * holds WE.
+* KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
+* the solver changes, no tolerance
+.options klu
 .param ecell = 0
 .param nullg = 0
 .include benches/inc/macro.inc

@@ -12,6 +12,9 @@ chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
 * from the operating point (the co-simulated logic has no state before its first event).
 * The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
 * (at the operating point no bank is online and WE is not held).
+* KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
+* the solver changes, no tolerance
+.options klu
 .param ecell = 0
 .param nullg = 0
 .include benches/inc/macro.inc

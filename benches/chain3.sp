@@ -9,16 +9,19 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 * (nullg, benches/inc/levels.inc): on the 1 nA range a millivolt of RE-to-WE error across Rct
 * is a whole full scale.
 * The bench clock changes with the range (benches/inc/chain3_clk.inc, generated): 16 periods at
-* 800 kHz from 18 us (RANGE 0, 10 uA), 20 at 100 kHz from 40 us (RANGE 1, 100 nA), 4 at 1 kHz
+* 800 kHz from 18 us (RANGE 0, 10 uA), 20 at 100 kHz from 40 us (RANGE 1, 100 nA), 5 at 1 kHz
 * from 250 us (RANGE 2, 1 nA), all at x2. The fourth edge of each segment gives its first valid
 * sample; reads where DVALID falls: 13 (10 uA, the segment's last window; 12 before it), 30
-* (100 nA, its last; 29 before it), 31 (1 nA, the first valid window, 1 ms long).
+* (100 nA, its last; 29 before it), 32 (1 nA, the second valid window, 1 ms long; 31 before it).
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
 * takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
 * macros hold WE with their integrators as followers while the control loops and the cells
 * settle from the operating point (the co-simulated logic has no state before its first event).
 * The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
 * (at the operating point no bank is online and WE is not held).
+* KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
+* the solver changes, no tolerance
+.options klu
 .param ecell = 0
 .param nullg = 1u
 .include benches/inc/macro.inc
@@ -63,7 +66,7 @@ CADCPM VOUTPM 0 2p
 CADCNM VOUTNM 0 2p
 .save v(VDD) v(VOUTP) v(VOUTN) v(VOUTPM) v(VOUTNM) v(DVALID) v(WE) v(WEM) i(VCU)
 .control
-tran 2n 3.76m 0 1u
+tran 2n 4.76m 0 1u
 let vsup = vecmax(v(VDD))
 let h = vsup/2
 let vout = v(VOUTP) - v(VOUTN)
@@ -77,12 +80,14 @@ meas tran v2 find vout when v(DVALID)=$&h fall=30
 meas tran m2 find voutm when v(DVALID)=$&h fall=30
 meas tran v2b find vout when v(DVALID)=$&h fall=29
 meas tran m2b find voutm when v(DVALID)=$&h fall=29
-meas tran v3 find vout when v(DVALID)=$&h fall=31
-meas tran m3 find voutm when v(DVALID)=$&h fall=31
-meas tran t3 when v(DVALID)=$&h fall=31
+meas tran v3 find vout when v(DVALID)=$&h fall=32
+meas tran m3 find voutm when v(DVALID)=$&h fall=32
+meas tran v3b find vout when v(DVALID)=$&h fall=31
+meas tran m3b find voutm when v(DVALID)=$&h fall=31
+meas tran t3 when v(DVALID)=$&h fall=32
 meas tran t1 when v(DVALID)=$&h fall=13
 meas tran t2 when v(DVALID)=$&h fall=30
-if (icu < 0 & t1 > 36u & t1 < 39u & t2 > 230u & t2 < 240u & t3 > 3.7m)
+if (icu < 0 & t1 > 36u & t1 < 39u & t2 > 230u & t2 < 240u & t3 > 4.7m)
   let cu = -icu/1e6
   let c50 = 50*cu
   let c4 = 4*cu
@@ -115,6 +120,8 @@ if (icu < 0 & t1 > 36u & t1 < 39u & t2 > 230u & t2 < 240u & t3 > 3.7m)
   echo "i_lo_1n = -5e-10"
   echo "v_hi_1n = $&v3"
   echo "v_lo_1n = $&m3"
+  echo "v_hi_1n_before = $&v3b"
+  echo "v_lo_1n_before = $&m3b"
 else
   echo "chain3: a sample was not found"
 end

@@ -6,6 +6,9 @@ leak: working-electrode leakage, WE open, 1 nA range
 * The input current that the chain reports is the leakage (it includes the switch charge per
 * cycle, q*fs): the PGA output at the first valid sample (DVALID fall 1, window [e2, e3]),
 * referred to the input by equation (1) with the corner's capacitors.
+* KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
+* the solver changes, no tolerance
+.options klu
 .param ecell = 0
 .param nullg = 0
 .include benches/inc/macro.inc

@@ -5,6 +5,9 @@ power: supply power at 1.8 V, typical, on the 10 uA range at full scale
 * from a transient; the bench sources VREFL, VREFH, VSET and IBIAS are not counted.
 * The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
 * (at the operating point no bank is online and WE is not held).
+* KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
+* the solver changes, no tolerance
+.options klu
 .param ecell = 0
 .param nullg = 0
 .include benches/inc/macro.inc

@@ -8,6 +8,9 @@ startup: the whole circuit reaches its operating point from a supply ramp
 * hold: VCM within 5 mV of its divider value (R13), VCMR and VREFR within 20 mV of their inputs,
 * WE within 20 mV of VREFL, the integrator's output CM within 50 mV of VCM, the PGA outputs'
 * CM within 50 mV of VCM, RE within 20 mV of VSET. started = 1 when all hold.
+* KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
+* the solver changes, no tolerance
+.options klu
 .param ecell = 0
 .param nullg = 0
 .include benches/inc/macro.inc

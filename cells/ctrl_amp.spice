@@ -1,7 +1,15 @@
 * ctrl_amp: control amplifier of the potentiostat, two-stage Miller, differential-difference input.
-* CE = A * ((VSET - REB) + (INNF - VREFL)), INNF = INN through a 5 kHz low-pass; VSET and INNF
-* drain into the gain node Y, REB and VREFL into the mirror diodes D1A, D1B; the NMOS second
-* stage inverts. R1N high: pair 2's tail off, INNF parked on VREFL. EN low: CE high-Z.
+* Ports (doc/blocks.md): VSET REB INN VREFL CE IB EN R1N VDD VSS
+*
+* CE = A * ((VSET - REB) + (INN - VREFL)): pair 1 (VSET +, REB -), pair 2 (INN +, VREFL -); each
+* pair sits near zero differential input whatever E = VSET - VREFL. The "+" devices (VSET, INN)
+* drain into the gain node Y, the "-" devices (REB, VREFL) into the mirror diode D1; the NMOS
+* common-source second stage inverts, so VSET up -> CE up, REB up -> CE down.
+* Normal: tails 0.5 uA per pair (gm about 7 uS per device), Cc 20 pF -> loop crossover about 50 kHz,
+* under the cell's Cdl pole (2 kOhm x 200 pF, 400 kHz). R1N high (1 nA range): tails drop to
+* 0.05 uA per pair and a further 60 pF Miller capacitor is switched in: crossover about 1.5 kHz.
+* EN low: tails, the PMOS bias line and the output stage off, Y pulled to VSS: CE high-Z.
+* Current, normal: 2 (IB diode) + 2 (PMOS bias) + 1 (pairs) + 30 (output) + 0.5 (Y replica) = 36 uA.
 .subckt ctrl_amp VSET REB INN VREFL CE IB EN R1N VDD VSS
 * ---------------------------------------------------------------- local inverters
 XMEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -9,67 +17,50 @@ XMEI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 XMRI1 R1NB R1N VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRI2 R1NB R1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---------------------------------------------------------------- bias
-* IB: 2 uA into the NMOS-lvt unit diode (W=8 L=4, as in bias)
+* IB: 2 uA into the NMOS-lvt diode (unit cell W=8 L=4, as in bias)
 XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* PMOS bias line VP: 2 uA through a PMOS-lvt diode of W/L 8 (low overdrive: tail headroom);
-* MNEN cuts it and MPEN pulls VP up when EN low (tails and output source off)
+* PMOS bias line VP: 2 uA through a PMOS-lvt unit diode; MNEN cuts it when EN low, MPEN pulls VP up
 XMNM NM IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNEN VP EN NM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPD VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPEN VP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CwVP VP VDD 50f $ estimated wire load
-* pair 2's tail gate VPT: VP when R1N low, VDD when R1N high (pair 2 off on the 1 nA range, R11)
+* switched tail gate VPT: VP when R1N low, VDD when R1N high (the 0.45 uA tail parts go off)
 XMST1 VPT R1N VP VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMST2 VPT R1NB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------------------------------------------------------------- pair 1 (VSET +, REB -)
-* tail 25 uA (W/L 100 = 12.5 diodes): 12.5 uA a device, gm about 0.4 mS, 6 nV/rtHz a device
-XMT1 T1 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 ad=58 as=58 pd=400.58 ps=400.58
-* 1000 um2 PMOS-lvt each (1/f and sigma(Vos)); W/L 160 for weak inversion (gm, low |Vgs|);
-* n-well on the source (no body effect: the tail keeps headroom with VSET at 0.95 V, VDD 1.62 V)
-XM1A Y VSET T1 T1 sky130_fd_pr__pfet_01v8_lvt W=400 L=2.5 ad=116 as=116 pd=800.58 ps=800.58
-XM1B D1A REB T1 T1 sky130_fd_pr__pfet_01v8_lvt W=400 L=2.5 ad=116 as=116 pd=800.58 ps=800.58
-* ---------------------------------------------------------------- pair 2 (INNF +, VREFL -)
-XMT2 T2 VPT VT2 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 ad=58 as=58 pd=400.58 ps=400.58
-* series switch, regular Vt (an lvt tail at Vgs = 0 leaks about a microampere at ff 70 C, unevenly
-* into Y and D1B through the floating pair): off on R1N high; 2 mV at 25 uA when on
-XMT2S VT2 R1N VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2A Y INNF T2 T2 sky130_fd_pr__pfet_01v8_lvt W=400 L=2.5 ad=116 as=116 pd=800.58 ps=800.58
-XM2B D1B VREFL T2 T2 sky130_fd_pr__pfet_01v8_lvt W=400 L=2.5 ad=116 as=116 pd=800.58 ps=800.58
-* WE sense low-pass (R15): 0.8 MOhm poly (meander, about 325 Ohm/sq) into 40 pF MIM, 5 kHz.
-* INN sees only the resistor's end: no DC current. RF's far end reaches INNF through MSF (on
-* R1N low); on R1N high MSF opens, so RF's noise no longer charges CF from INN (its kT/C charge,
-* 0.4 fC, would land in every 1 nA window), and MSR holds INNF and CF at VREFL, near INN,
-* so that turning the pair back on steps the loop little.
-XRF INN WF VSS sky130_fd_pr__res_high_po_0p35 l=860
-XMSF WF R1NB INNF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSR INNF R1N VREFL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCF INNF VSS sky130_fd_pr__cap_mim_m3_1 W=141 L=141
-* ---------------------------------------------------------------- mirror loads
-* a mirror for each pair, outputs summed at Y: pair 1's carries 12.5 uA whether pair 2 is on or
-* off, so D1A keeps its level; with pair 2 off its mirror is dark and adds no noise.
-* NMOS-lvt 480 um2, W/L 120 (low Vgs: D1A near 0.55 V, so VSET may go to 0.30 V), degenerated by
-* 8 kOhm poly (0.1 V at 12.5 uA): the devices' 1/f and Vt mismatch are cut by 1 + gm*R (about 3)
-XMM1A D1A D1A S1A VSS sky130_fd_pr__nfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
-XMM2A Y D1A S2A VSS sky130_fd_pr__nfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
-XRM1A S1A VSS VSS sky130_fd_pr__res_high_po_0p35 l=7
-XRM2A S2A VSS VSS sky130_fd_pr__res_high_po_0p35 l=7
-XMM1B D1B D1B S1B VSS sky130_fd_pr__nfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
-XMM2B Y D1B S2B VSS sky130_fd_pr__nfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
-XRM1B S1B VSS VSS sky130_fd_pr__res_high_po_0p35 l=7
-XRM2B S2B VSS VSS sky130_fd_pr__res_high_po_0p35 l=7
+* tail: always-on 0.05 uA (W/L 1/20 of the unit's 2) plus 0.45 uA switched (W/L 0.45)
+XMT1A T1 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1B T1 VPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+* 1000 um2 PMOS-lvt each (sigma(Vos) target 1.5 mV; W/L 40 for weak inversion and headroom at 0.95 V)
+XM1A Y VSET T1 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
+XM1B D1 REB T1 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
+* ---------------------------------------------------------------- pair 2 (INN +, VREFL -)
+XMT2A T2 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2B T2 VPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XM2A Y INN T2 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
+XM2B D1 VREFL T2 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
+* ---------------------------------------------------------------- mirror load, NMOS-lvt 100 um2 (matching)
+XMM1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM2 Y D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * EN low: Y to VSS (output NMOS off)
 XMYOFF Y ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 CwY Y VSS 30f $ estimated wire load
 * ---------------------------------------------------------------- second stage
-* 30 uA from a PMOS-lvt source (W/L 120 = 15 diodes): sinks or sources 10 uA + E/Rct with
-* margin; NMOS-lvt common source, W/L 24 for Vgs near D1A's level, 216 um2 (its 1/f, divided by
-* the first stage's gain, is still seen at the input)
-XMN2 CE Y VSS VSS sky130_fd_pr__nfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
-XMP2 CE VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
-* one compensation on every range: Miller 50 pF (MIM 158 x 158 um), crossover near 0.3 MHz;
-* nulling resistor 5.7 kOhm, about 1/gm2 + 3 kOhm: a zero near 1 MHz gives back the lag of the
-* cell's Cdl pole-zero pair (0.4, 0.8 MHz) and of re_buf
-XCC1 CZ1 CE sky130_fd_pr__cap_mim_m3_1 W=158 L=158
-XRZ1 Y CZ1 VSS sky130_fd_pr__res_high_po_0p35 l=4.5
+* NMOS-lvt common source, 30 uA from a PMOS-lvt source (W/L 30 = 15 units): sinks or sources
+* +-10 uA + E/Rct with margin; gm2 about 0.5 mS (output pole over the cell's 200 pF)
+XMN2 CE Y VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2 CE VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* Miller capacitor 20 pF (MIM 100 x 100 um) with a nulling resistor (3.4 kOhm, about 1/gm2)
+XCC1 CZ1 CE sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XRZ1 Y CZ1 VSS sky130_fd_pr__res_high_po_0p35 l=2
+* R1N: extra Miller capacitor 60 pF (MIM 173 x 173 um), switched on the Y side; when off its plate
+* sits on YREF, a replica of Y's level, so that switching it in kicks Y little
+XCC2 CZ2 CE sky130_fd_pr__cap_mim_m3_1 W=173 L=173
+XMS2 CZ2 R1N Y VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 CZ2 R1NB YREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* YREF: MN2 replica at 1/60 of its current density ratio (0.5 uA, W/L 4/3 against 80)
+XMYR1 YREF YREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYR2 YREF VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CwCE CE VSS 100f $ estimated wire load
 .ends ctrl_amp

@@ -32,7 +32,7 @@ with Iw the current out of the WE pin into the cell.
 ```
 
 Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and its tests:
-`doc/design_review.rst` and `doc/design_review.rst`. Design failures met and their fixes:
+`doc/design_review.rst`. Design failures met and their fixes:
 `doc/failures.md`.
 
 ## Results

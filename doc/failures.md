@@ -149,14 +149,14 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   (14 mV left), and WE was still 3 mV off after the integrator CMFB's kick at the falling edge.
   Fix: REF falls about 200 ns and the taps close about 210 ns after the falling edge (tt;
   310 ns at ss_cold, 165 ns at ff_hot). x2 on 100 nA then reads +1.2 % on steady windows.
-- **Reads after steps carried the WE sense's low-pass.** chain100n, tt: with the 5 kHz low-pass
+- **Reads after steps carried the WE sense's low-pass (with the withdrawn ctrl_amp redesign).** chain100n, tt: with the 5 kHz low-pass
   (R15) the WE sense follows a change of WE's offset Iw*Zin with 32 us, and the cell's interface
   moves with it for several windows. Fix: gain reads on windows late after each step, with the
   window before printed beside them; the step row is not built yet (listed).
 - **x16 on 100 nA reads half.** chain100n, tt: -52 % on windows 30 to 40 us after the steps
   (x2 +1.2 %). The bank takes about a third of the window's charge; cause not found yet (open,
   listed with chain_100n).
-- **Start-up read RE 56 mV off.** startup, tt: the control amplifier's WE-sense low-pass (0.8
+- **Start-up read RE 56 mV off (with the withdrawn ctrl_amp redesign).** startup, tt: the control amplifier's WE-sense low-pass (0.8
   MOhm, 40 pF) starts from 0 V and takes 32 us a time constant; the bench read 6 us after the
   clock started. Fix: the bench holds the reset 230 us, five time constants (start-up time in
   the datasheet); started = 1 at every corner.
@@ -170,22 +170,22 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
 - **Integrator output CM -19 mV at full scale, 10 uA, tt.** int_tb: the SC-CMFB's proportional
   error while the controlled sinks carry Iw/2; the keeper (0.8 uS) is weak against the SC loop at
   800 kHz. Open: more controlled-sink gm, or a stronger keeper once the CM margin has room.
-- **Nulling resistor from a wrong sheet value.** stabpstat: res_high_po l=20 taken for 3.4 kOhm
+- **Nulling resistor from a wrong sheet value (with the withdrawn ctrl_amp redesign).** stabpstat: res_high_po l=20 taken for 3.4 kOhm
   gave about 19 kOhm (325 Ohm/sq plus the ends); the Miller zero fell to 200 kHz and the loop
   crossed at 10 MHz with negative margin. Fix: l=4.5 (ctrl_amp) and l=5 (re_buf).
-- **Control amplifier out of headroom at VSET = 0.30 V.** stabpstat, ff_hot: the degenerated
+- **Control amplifier out of headroom at VSET = 0.30 V (with the withdrawn ctrl_amp redesign).** stabpstat, ff_hot: the degenerated
   mirror's diode put the REB-side input device in triode, 7 to 14 mV of error. Fix: input W/L
   160, one mirror per pair at 12.5 uA a device, W/L 120 mirrors with 0.1 V of degeneration,
   the second stage sized so that Y matches D1A.
-- **An lvt tail at Vgs = 0 is not off at ff, 70 C.** It leaked unevenly into Y through the
+- **An lvt tail at Vgs = 0 is not off at ff, 70 C (with the withdrawn ctrl_amp redesign).** It leaked unevenly into Y through the
   floating pair 2: about 4 mV of offset on the 1 nA range. Fix: a regular-Vt series switch.
-- **A fixed RC on INN adds kT/C on the 1 nA range.** An always-connected 40 pF low-pass would
+- **A fixed RC on INN adds kT/C on the 1 nA range (with the withdrawn ctrl_amp redesign).** An always-connected 40 pF low-pass would
   add about 0.4 fC to every window. Fix: on R1N the resistor's far end opens and the capacitor
   is held at VREFL.
-- **Potentiostat noise over its target.** stabpstat .noise, tt: 28 nV/rtHz at 1 kHz and about
+- **Potentiostat noise over its target (with the withdrawn ctrl_amp redesign).** stabpstat .noise, tt: 28 nV/rtHz at 1 kHz and about
   190 nV/rtHz at 10 Hz referred to RE - WE, against 15 nV/rtHz with a corner under 10 Hz: the
   kit's PMOS-lvt flicker noise at 1000 um2 a device. Open.
-- **pstat error proportional to Iw on 10 uA.** pstat, tt, nominal: -4.6 to +4.2 mV at +-10 uA,
+- **pstat error proportional to Iw on 10 uA (with the withdrawn ctrl_amp redesign).** pstat, tt, nominal: -4.6 to +4.2 mV at +-10 uA,
   about 0.43 mV/uA, as if the WE sense did not cancel the parked follower's offset. Open.
 - **Test-mode benches read one window each right after reset (R14).** test10u +1092 %. Fix: 8
   reads in a balanced pattern (on, off, off, on, off, on, on, off), after the settling windows.
@@ -196,4 +196,11 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
 - **The 1 nA test deck's external copies come up at -1.34 V.** test1n, tt: the operating point
   goes to the rail with the current cells (with the old WE pad path, or at ff_hot, it fails).
   Open.
+- **The control amplifier for noise missed the RE-to-WE row.** pstat, tt, 30 samples, with the
+  redesigned ctrl_amp and re_buf (12.5 uA a device, degenerated mirrors, 5 kHz WE-sense
+  low-pass, one compensation; commit 14233da): the worst signed error per sample fell on either
+  side, -7.7 to +8.4 mV, with the error proportional to Iw on 10 uA (about 0.43 mV/uA, cause not
+  found), so mean +- 3 sigma was -19.3 / +17.0 mV against +-10 mV, a row met before. Fix for
+  now: ctrl_amp, re_buf, stabpstat and pstat are back to the first circuit's (re_we_error met
+  there); the redesign stays in the history. R11, R15 and R17 are open again (signoff/pending).
 
