@@ -40,7 +40,7 @@ Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and 
 
 Figures from the schematic (no block is drawn yet). Those marked CI come from the `.ci/run` of
 commit d24e46e on a clean clone (2026-12-23, started 16:33 UTC), read from its run folders at
-17:00 UTC, before the run had finished; the others from `signoff sim` runs of the bench at the
+17:11 UTC, before the run had finished; the others from `signoff sim` runs of the bench at the
 corner named during the same work, on the design of d24e46e unless marked. The run that ends
 SIGNOFF OPEN or PASS is the one CI makes on the submitted commit; every unmet row stands in
 `signoff/pending` with its reason. `make test` remakes the table in
@@ -55,22 +55,25 @@ SIGNOFF OPEN or PASS is the one CI makes on the submitted commit; every unmet ro
 | test_gain_10u | +-1 % | +2.51 % (a) | | | test10u | open |
 | test_gain_100n | +-1 % | +8.2 % (a) | | | test100n | open |
 | test_gain_1n | +-1 % | no figure (a) | | | test1n | open |
-| noise_1n (estimate from .noise and kT/C) | <= 1 pA | 2.45 pA (a) | | | noise1n | open |
+| noise_1n (estimate from .noise and kT/C) | <= 1 pA | 15.2 pA (CI) | | 16.2 pA (CI) | noise1n | open (2.45 pA at tt with the withdrawn redesign (a)) |
 | power at 1.8 V | <= 1 mW | 0.916 mW (a) | | | power | met |
 | model_gain_10u | +-1 % | | | | model | not built |
 | chain_tt, all three ranges | +-3 % | +4.0 % (a, b) (10 uA -1.8, 100 nA -1.0, 1 nA +4.0) | | | chain3 | open |
 | chain_100n (worst of x2, x16) | +-3 % | -52 % (a) (x2 +1.2) | -37 % (a) (x2 +0.4) | -120 % (a) (x16 -30) | chain100n | open |
-| pm_integrator / _cm | >= 45 deg | 62.4 / 52.8 | 63.5 / 54.2 | 59.9 / 50.2 | stabint | met |
-| pm_pga / _cm | >= 45 deg | 84.9 / 85.6 | 81.8 / 86.2 | 84.6 / 84.9 | stabpga | met |
+| pm_integrator / _cm | >= 45 deg | 62.4 / 52.8 (CI) | 63.5 / 54.2 (CI) | 59.9 / 50.2 (CI) | stabint | met |
+| pm_potentiostat | >= 45 deg | 79.9 (CI) | 81.2 (CI) | 78.7 (CI) | stabpstat | met |
+| pm_re_buffer | >= 45 deg | 62.8 (CI) | 66.1 (CI) | 58.2 (CI) | stabrebuf | met |
+| pm_pga / _cm | >= 45 deg | 84.9 / 85.6 (CI) | 81.8 / 86.2 (CI) | 84.6 / 84.9 (CI) | stabpga | met |
 | startup | 1 | 1 | 1 | 1 | startup | met |
 | seq_bench / seq_reset | 0 / 0 | 0 / 0 | | | seqbench, seqreset | met |
 
 (a) With the control-amplifier redesign of commit 14233da, since withdrawn (it missed
 re_we_error at 3 sigma): noise, power, chain and test figures with the present control
-amplifier come from the CI run of this commit. (b) chain3 read the first 1 nA window then; the
-deck now reads the second. pm_potentiostat, pm_re_buffer and the logic's flow rows were met in
-the previous CI run with the same control amplifier and sequencer flow and are judged again in
-this one.
+amplifier come from the CI run of this commit where it had reached them. (b) chain3 read the
+first 1 nA window then; the deck now reads the second. The logic's flow rows (seq_route,
+seq_slack_slow, seq_slack_fast) were met in the previous CI run and are judged again in this
+one; the project rows (phasegen order, t_gap, hold, swap, preset) were met at every corner in
+`signoff sim` runs of phasegen.
 
 The 10 uA range converts within 1.5 % at every corner. On the low ranges the bank swap is now
 one break and one make at every edge at every corner (R19), the outputs are preset before the
