@@ -40,7 +40,7 @@ Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and 
 
 Figures from the schematic (no block is drawn yet). Those marked CI come from the `.ci/run` of
 commit d24e46e on a clean clone (2026-12-23, started 16:33 UTC), read from its run folders at
-17:11 UTC, before the run had finished; the others from `signoff sim` runs of the bench at the
+17:20 UTC, before the run had finished; the others from `signoff sim` runs of the bench at the
 corner named during the same work, on the design of d24e46e unless marked. The run that ends
 SIGNOFF OPEN or PASS is the one CI makes on the submitted commit; every unmet row stands in
 `signoff/pending` with its reason. `make test` remakes the table in
@@ -64,7 +64,7 @@ SIGNOFF OPEN or PASS is the one CI makes on the submitted commit; every unmet ro
 | pm_potentiostat | >= 45 deg | 79.9 (CI) | 81.2 (CI) | 78.7 (CI) | stabpstat | met |
 | pm_re_buffer | >= 45 deg | 62.8 (CI) | 66.1 (CI) | 58.2 (CI) | stabrebuf | met |
 | pm_pga / _cm | >= 45 deg | 84.9 / 85.6 (CI) | 81.8 / 86.2 (CI) | 84.6 / 84.9 (CI) | stabpga | met |
-| startup | 1 | 1 | 1 | 1 | startup | met |
+| startup | 1 | 1 (CI) | 1 (CI) | 1 (CI) | startup | met |
 | seq_bench / seq_reset | 0 / 0 | 0 / 0 | | | seqbench, seqreset | met |
 
 (a) With the control-amplifier redesign of commit 14233da, since withdrawn (it missed
