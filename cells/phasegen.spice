@@ -1,7 +1,8 @@
 * fathomreadout: phasegen, the ordered non-overlapping switch drivers
 *
 * Every switch phase is a gate of delayed copies of CLK (unit chain c0..c11, about 0.5 ns a
-* unit at tt; slow chains cs20, cs21, cref, ctap), so the order holds at every corner. The bank,
+* unit at tt; slow phases cs21, cref, ctap, each a falling-edge RC delay of a unit tap that
+* rises with it), so the order holds at every corner. The bank,
 * park and injector levels arrive from the sequencer half a period early (set at the falling
 * edge, R19) and are latched inside the break window BRK = c3.!c6; the latches are set to
 * the park at once while PARK_L is high.
@@ -10,10 +11,11 @@
 *            c6 preset off and make (t_gap = c6 - c0), c5..c8 injector fires, c8 outgoing
 *            bank to reset, c9 REF on (phi2)
 *   falling: c0 ITN off, c1 IBL off, c5 IBH on, c6 IR on; cs21 AZ on (phi2 held about
-*            20 ns, the user samples at the edge); cref REF off (about 270 ns), the PGA's
+*            24 ns at tt, the user samples at the edge); cref REF off (about 200 ns at tt,
+*            160 ns at ff_hot, 260 ns at ss_cold), the PGA's
 *            bottom plates leave the references only once the auto-zero and the integrator's
 *            CMFB kick have settled (a plate that moves at the tap carries Cin times its move
-*            into INN, R4); ctap taps on (about 280 ns)
+*            into INN, R4); ctap taps on (about 15 ns later)
 *   CMFB:    CMA = c10.c0 (CLK high), CMB = NOR(c1, c11) (CLK low)
 * No bank latched (both low) is taken as the park of bank A (R6).
 
@@ -65,20 +67,6 @@ XMN2 Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.4
 XMP2 Y m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
-* slow delay, about 7 ns at tt: long-channel inverters (L = 2 um) into 4 x 1 um gate
-* capacitors (about 33 fF), restored by a logic inverter pair so the next stage sees a
-* sharp edge
-.subckt phasegen_sdly A Y VDD VSS
-XMN1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC1 VSS m VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI1 m mb VDD VSS phasegen_inv
-XMN2 n mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 n mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC2 VSS n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2 n Y VDD VSS phasegen_inv
-.ends
-
 * level latch, transparent while EN is high; Q = D.EN + Q.!EN + D.Q (the consensus term
 * keeps Q from glitching when EN closes, D being settled since the falling edge). Variant
 * "s": Q forced high while S is high; variant "r": Q forced low while R is high.
@@ -101,16 +89,20 @@ XN5 q0b R Q VDD VSS phasegen_nor2
 XI1 Q QB VDD VSS phasegen_inv
 .ends
 
-* very slow delay, about 28 ns at tt: the slow stage with four times its capacitors
-.subckt phasegen_vdly A Y VDD VSS
-XMN1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC1 VSS m VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XI1 m mb VDD VSS phasegen_inv
-XMN2 n mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 n mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC2 VSS n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XI2 n Y VDD VSS phasegen_inv
+* falling-edge delay: Y follows A's rise within a few gates (the PMOS charges X in about
+* 5 ns) and A's fall after the discharge of X through the poly resistor (RC from rl; 0.81 RC
+* to the inverter's threshold). One slow node and two sharp edges an edge, where a chain of
+* starved stages makes a sharp edge at every stage.
+* C: NMOS gate capacitor 10 x 5 um (about 0.42 pF, in inversion above the threshold where
+* the inverter trips); R: res_xhigh_po_0p35 (about 2 kOhm a square), l = rl
+.subckt phasegen_fdly A Y VDD VSS rl=10
+XI0 A ab VDD VSS phasegen_inv
+XMP X ab VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN X ab r1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR r1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={rl}
+XC VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XI1 X xb VDD VSS phasegen_inv
+XI2 xb Y VDD VSS phasegen_inv
 .ends
 
 * ---------------------------------------------------------------- the block
@@ -132,24 +124,12 @@ XD8 c7 c8 VDD VSS phasegen_dly
 XD9 c8 c9 VDD VSS phasegen_dly
 XD10 c9 c10 VDD VSS phasegen_dly
 XD11 c10 c11 VDD VSS phasegen_dly
-* slow chain: cs20 = c0 + 3 slow stages, cs21 = cs20 + 2 units, cref = cs20 + 9 very slow
-* stages, ctap = cref + 2 slow stages
-XS1 c0 s1 VDD VSS phasegen_sdly
-XS2 s1 s2 VDD VSS phasegen_sdly
-XS3 s2 cs20 VDD VSS phasegen_sdly
-XS4 cs20 s4 VDD VSS phasegen_dly
-XS5 s4 cs21 VDD VSS phasegen_dly
-XS6 cs20 s6 VDD VSS phasegen_vdly
-XS7 s6 s7 VDD VSS phasegen_vdly
-XS8 s7 s8 VDD VSS phasegen_vdly
-XS9 s8 s9 VDD VSS phasegen_vdly
-XS10 s9 s10 VDD VSS phasegen_vdly
-XS11 s10 s11 VDD VSS phasegen_vdly
-XS12 s11 s12 VDD VSS phasegen_vdly
-XS13 s12 s13 VDD VSS phasegen_vdly
-XS14 s13 cref VDD VSS phasegen_vdly
-XS15 cref s15 VDD VSS phasegen_sdly
-XS16 s15 ctap VDD VSS phasegen_sdly
+* slow phases, each a falling-edge delay of the unit chain (rising with it): cs21 = c0 with
+* its fall delayed about 20 ns, cref = c9 with its fall delayed about 190 ns, ctap = cref
+* with its fall delayed about 14 ns
+XS1 c0 cs21 VDD VSS phasegen_fdly rl=7
+XS2 c9 cref VDD VSS phasegen_fdly rl=70
+XS3 cref ctap VDD VSS phasegen_fdly rl=4.4
 
 * windows: BRK = c3.!c6 (both banks off, the latches open), RWIN = c2.!c8 (no bank enters
 * reset)
@@ -203,7 +183,7 @@ XO4 rstb3 RSTB VDD VSS phasegen_drv
 XG23 c4 c6b parkeb preb VDD VSS phasegen_nand3
 XO22 preb PRE VDD VSS phasegen_drv
 
-* PGA phases: AZ = NOR(c0, cs21); REF = OR(c9, cref): about 250 ns of auto-zero with the
+* PGA phases: AZ = NOR(c0, cs21); REF = OR(c9, cref): about 175 ns (tt) of auto-zero with the
 * plates on the references, then about 14 ns before the taps
 XG9 c0 cs21 az1 VDD VSS phasegen_nor2
 XI12 az1 az2 VDD VSS phasegen_inv

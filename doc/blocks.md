@@ -61,11 +61,11 @@ edge (DVALID's), and phi2 is held about 20 ns after that edge (hold time). Then:
 
 1. injector top off INN (ITN off, c0), bottom off VREFL (IBL, c1), on VREFH (IBH, c5), top
    to VREFR (IR on, c6)
-2. AZ on (about 22 ns): the PGA auto-zeroes with its bottom plates still on the references
+2. AZ on (about 24 ns at tt): the PGA auto-zeroes with its bottom plates still on the references
 3. REF off (about 200 ns at tt): the plates leave the references once the auto-zero and the
    integrator CMFB's kick on WE have settled (a plate that moves while the N tap is closed
    moves Cin times that into INN: R4)
-4. TAPy on the online bank (about 210 ns at tt; 165 ns at ff_hot, 310 ns at ss_cold)
+4. TAPy on the online bank (about 214 ns at tt; 169 ns at ff_hot, 279 ns at ss_cold; phasegen bench)
 
 Park (RST_N low, or no bank latched): bank A online (ONA) with its reset level RSTA high as
 well; int_banks decodes ON and RST both high as the park and shorts the bank's plates with a

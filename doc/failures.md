@@ -204,3 +204,13 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   now: ctrl_amp, re_buf, stabpstat and pstat are back to the first circuit's (re_we_error met
   there); the redesign stays in the history. R11, R15 and R17 are open again (signoff/pending).
 
+- **The whole CI run took 503 CPU-minutes (CI run of c9c2f59, 88 min on 8 cores).** The slow
+  phases came from chains of starved stages (three 7 ns stages, nine 28 ns stages, two more):
+  about forty sharp transitions spread over 200 ns after every clock edge in every macro copy,
+  each taking the solver's step down. A one-macro chain10u profile at tt took 16949 transient
+  iterations for five edges. Fix: each slow phase is one falling-edge RC delay (poly resistor
+  into a MOS gate capacitor) of the unit tap it follows, so it rises with that tap and the
+  order at the rising edge is the unit chain's; the same profile takes 8271 iterations.
+  phasegen bench: order, t_gap, hold, swap and preset met at tt, ss_cold and ff_hot; REF falls
+  199 / 258 / 157 ns after CLK's falling edge (tt / ss_cold / ff_hot), the taps close 15 to
+  21 ns later.
