@@ -5,7 +5,7 @@ noise1n: input-referred noise on the 1 nA range (an estimate from .noise and kT/
 * The whole analog top (cells/readout.spice) with the Randles bench cell, its resistors
 * noiseless (rnoisy=0: the row excludes the cell's resistor noise), the control loop closed,
 * on the 1 nA range: fs = 1 kHz, bank C4 = 4 pF online, PGA x2 (Cin 2 pF, Cf 1 pF a side),
-* R1N high (band-limit load on the integrator outputs; ctrl_amp's WE-sense pair off), R10U
+* R1N high (band-limit load on the integrator outputs; ctrl_amp does not use it), R10U
 * low (each bank's 46 pF hangs from its top plate to VCMR). The sequencer's levels and CLK are
 * DC bench sources; two switch states are solved in turn (alter, then a new operating point):
 *   state 1, CLK low, taps on (phi1): bank A online and integrating, PGA auto-zeroing with its

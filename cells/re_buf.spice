@@ -24,7 +24,11 @@ XMT2 T VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 p
 XMT3 T VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT4 T VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * input pair: 1000 um2 PMOS-lvt each, W/L 40 (weak inversion, headroom with RE at 0.83 V, 1.62 V)
-XM1 Y RE T VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
+* RY: res_high_po 20.5 um (about 23 kOhm) between the RE device's drain and Y, so that
+* both pair devices see the same Vds (D1 sits 72 mV over Y, the output NMOS's Vgs at 16 uA):
+* without it the buffer had 0.47 mV of systematic offset
+XRY YP Y VSS sky130_fd_pr__res_high_po_0p35 l=20.5
+XM1 YP RE T VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
 XM2 D1 OUT T VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
 * mirror load NMOS-lvt, 100 um2 (its mismatch adds to the offset)
 XMM1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58

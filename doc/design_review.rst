@@ -88,7 +88,10 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
   before) and 28 nV/rtHz at 1 kHz, but pstat missed its row (-19.3 / +17.0 mV at 3 sigma), so
   the first circuit's ctrl_amp and re_buf are back (doc/failures.md).
 - Test: noise1n with the loop closed.
-- Result now: open; noise1n with the first circuit's control amplifier, see the README's table.
+- Result now: open for noise. The first circuit's ctrl_amp now keeps one compensation on every
+  range: its R1N switching (tails down tenfold, 60 pF more Miller) moved pair 2's tail and
+  kicked INN by 45 mV at the change to the 1 nA range, which saturated the integrator (chain3,
+  1 nA: -10.9 % at tt). noise1n with it: see the README's table.
 
 **R12. The CM keepers left ss_cold without an operating point.**
 
@@ -117,8 +120,8 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
   read 65.8 / 65.5 deg (sense on / off) at tt, 70.2 / 70.0 at ss_cold, 58.7 / 58.4 at ff_hot
   with it. Withdrawn with the rest of the redesign (R11).
 - Test: stabpstat in both input modes at every corner.
-- Result now: open; the first circuit's ctrl_amp (full-speed WE sense, switched compensation on
-  R1N) is in the design.
+- Result now: open; the first circuit's ctrl_amp (full-speed WE sense, one compensation on
+  every range) is in the design.
 
 **R16. A gate-sensed keeper of weak-inversion pairs would saturate at full scale.**
 

@@ -195,7 +195,8 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   Fix: `.options klu` in the test decks and in pstat.
 - **The 1 nA test deck's external copies come up at -1.34 V.** test1n, tt: the operating point
   goes to the rail with the current cells (with the old WE pad path, or at ff_hot, it fails).
-  Open.
+  This was with the withdrawn ctrl_amp redesign; with the first circuit's control amplifier
+  back, test_gain_1n was met at tt, ss_cold and ff_hot in the CI run of c9c2f59.
 - **The control amplifier for noise missed the RE-to-WE row.** pstat, tt, 30 samples, with the
   redesigned ctrl_amp and re_buf (12.5 uA a device, degenerated mirrors, 5 kHz WE-sense
   low-pass, one compensation; commit 14233da): the worst signed error per sample fell on either
@@ -214,3 +215,21 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   phasegen bench: order, t_gap, hold, swap and preset met at tt, ss_cold and ff_hot; REF falls
   199 / 258 / 157 ns after CLK's falling edge (tt / ss_cold / ff_hot), the taps close 15 to
   21 ns later.
+- **The control amplifier's R1N switching kicked INN at the change to the 1 nA range.** chain3,
+  tt: 1 nA read -10.9 %. At the edge where R1N rose, WE fell 45 mV within 2 ns and then sat
+  20 mV high: the tails dropped tenfold and pair 2's tail node moved, and its 1000 um2 gate on
+  INN carried that into the summing node; the integrator saturated for two windows and the
+  slowed loop (1.5 kHz) let 10 mV build up across Cdl, which the baseline null then carried
+  through the following windows. Fix: one compensation on every range (as R11 asks), no
+  switching on R1N; noise1n changes by about 1 pA (14.7 and 16.5 pA at tt with the Miller
+  switch alone and with no switching, against 15.2 pA before).
+- **re_we_error was missed at 30 samples after the phasegen change (10.40 mV against 10).**
+  The sample draws follow the netlist's device order, so the new delay cells gave the same
+  ctrl_amp a new set of 30 draws; the row had 8.86 mV before. The nominal error was +1.0 to
+  +2.1 mV on all nine points: the DDA's Y sat 63 mV over its mirror diode (1.2 mV of
+  systematic offset) and the RE buffer's 72 mV under (0.47 mV). Fix: a poly resistor in the
+  diode leg of ctrl_amp and in the Y leg of re_buf puts both halves of every pair at the same
+  Vds; nominal error +0.5 mV.
+- **A res_xhigh_po in the DDA's DC path left stabpstat without an operating point.** At E = 0
+  the solution ran away (a node at -9e8 V) at every corner, and some pstat samples read volts.
+  Fix: res_high_po, which every other DC path of the project uses.
