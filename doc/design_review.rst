@@ -14,7 +14,7 @@ Review of the plan (R1 to R9)
 
 - Fix: Class-AB buffers VCMR and VREFR (cells/bias.spice) carry the reset charge and are the PGA's phi2 references; the divider only feeds them and the CMFBs; INP stays on the quiet VREFL pin net (cells/readout.spice).
 - Test: chain10u at +-full scale at every corner (gain_10u); chain10u prints VCMR and VREFR against their inputs at the end of a reset (vcmr_dev_mv, vrefr_dev_mv); bias_tb (block bench): the 12.5 pC step settled at 600 ns.
-- Result now: chain10u: -2.28 % at tt, -2.36 % at ss_cold (gain_10u, schematic); at the end of a reset VCMR is -0.10 mV and VREFR +0.02 mV from their inputs at tt (chain10u).
+- Result now: chain10u: -1.07 % at tt, -1.39 % at ss_cold, -0.77 % at ff_hot (gain_10u, schematic, CI run of 8a16440); at the end of a reset VCMR is -0.10 mV and VREFR +0.02 mV from their inputs at tt (chain10u).
 
 **R2. WE sat Iw/gm away from VREFL on the 10 uA range.**
 
@@ -26,19 +26,19 @@ Review of the plan (R1 to R9)
 
 - Fix: Kelvin taps on each bank's own plates (cells/int_banks.spice).
 - Test: chain10u at +-full scale, gain_10u at ss_cold.
-- Result now: chain10u at +-full scale: -2.28 % at tt, -2.36 % at ss_cold; ff_hot not run since the repairs.
+- Result now: chain10u at +-full scale: -1.07 % at tt, -1.39 % at ss_cold, -0.77 % at ff_hot (CI run of 8a16440).
 
 **R4. The PGA's N-side plate pumped its input CM step into INN.**
 
 - Fix: phasegen: auto-zero closes and settles before the taps connect; the taps leave before the plates move to the references (cells/phasegen.spice).
 - Test: chain100n at x2 and x16 at every corner; the phasegen bench checks the order and the auto-zero time before the taps (az_before_tap_ns).
-- Result now: The architecture's order left the PGA's bottom plates floating on the tap node while the auto-zero restored the virtual grounds, so the tap still moved Cin times their phi2 excursion into INN (x16 windows alternated +-1.1 V). Fix: the plates stay on their references until the auto-zero has settled, then the taps close (phasegen: REF off about 200 ns and taps on about 210 ns after the falling edge at tt). chain100n x2 on steady windows: +1.2 % (tt), +0.4 % (ss_cold), -120 % (ff_hot); x16: -52 % (tt), open.
+- Result now: The architecture's order left the PGA's bottom plates floating on the tap node while the auto-zero restored the virtual grounds, so the tap still moved Cin times their phi2 excursion into INN (x16 windows alternated +-1.1 V). Fix: the plates stay on their references until the auto-zero has settled, then the taps close (phasegen: REF off about 200 ns and taps on about 214 ns after the falling edge at tt). chain100n x2 on steady windows: -1.20 % (tt), -1.55 % (ss_cold), -1.49 % (ff_hot); x16: -66 % (tt), -43 % (ss_cold), -92 % (ff_hot), open (CI run of 8a16440).
 
 **R5. The injector fired inside the gap between the sample and the swap.**
 
 - Fix: phasegen fires the injector only after the incoming bank is made, and recharges with the top plate off INN first.
 - Test: test10u, test100n, test1n at every corner; the phasegen bench checks ITN after the make.
-- Result now: The phasegen bench checks ITN after the make at every corner (order_ok = 1 at tt, ss_cold, ff_hot); test10u +2.5 % at tt (open, see R14).
+- Result now: The phasegen bench checks ITN after the make at every corner (order_ok = 1 at tt, ss_cold, ff_hot); test10u +1.96 % at tt (open, see R14).
 
 **R6. Over-range left WE unheld and nothing flagged it.**
 
@@ -111,8 +111,10 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 
 - Fix: eight reads after the settling windows, on, off, off, on, off, on, on, off, averaged.
 - Test: test10u, test100n, test1n at every corner.
-- Result now: test10u +2.51 %, test100n +8.2 % at tt; test1n no figure (its external copies'
-  operating point); other corners not run since the change. Open.
+- Result now (CI run of 8a16440, tt / ss_cold / ff_hot): test10u +1.96 / +2.52 / -17.7 %
+  (at ff_hot the first four reads of the test copy are not settled: -39.7 % on them, +4.6 % on
+  the last four), test100n +1.11 / +1.25 / +1.32 %, test1n +0.31 / +0.38 / +0.53 % (met).
+  Open for 10 uA and 100 nA.
 
 **R15. With pairs biased for noise the WE-sense loop lost its margin.**
 

@@ -28,8 +28,8 @@ with Iw the current out of the WE pin into the cell.
         switches) + pga_ota --> VOUTP / VOUTN
  bias: IBIAS mirror (TEST: poly resistor off VREFH), VCM divider, class-AB buffers VCMR, VREFR
  rtl/sequencer.sv (levels; bank, park and injector levels half a period ahead) --> phasegen
-        (latches them in its break window; transistor gates and delay chains: every sub-edge
-        order) --> every switch
+        (latches them in its break window; transistor gates, a unit delay chain and RC delays:
+        every sub-edge order) --> every switch
 ```
 
 Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and its tests:
@@ -38,48 +38,38 @@ Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and 
 
 ## Results
 
-Figures from the schematic (no block is drawn yet). Those marked CI come from the `.ci/run` of
-commit d24e46e on a clean clone (2026-12-23, started 16:33 UTC), read from its run folders at
-17:20 UTC, before the run had finished; the others from `signoff sim` runs of the bench at the
-corner named during the same work, on the design of d24e46e unless marked. The run that ends
-SIGNOFF OPEN or PASS is the one CI makes on the submitted commit; every unmet row stands in
-`signoff/pending` with its reason. `make test` remakes the table in
+Figures from the schematic (no block is drawn yet), from the `.ci/run` of commit 8a16440 on a
+clean clone (2026-12-23, 33 min on 8 cores, 195 CPU-minutes in bench runs; SIGNOFF OPEN). Every
+unmet row stands in `signoff/pending` with its reason. `make test` remakes the table in
 `build/signoff/fathomreadout/spec/table.md`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| gain_10u, 10 uA gain vs equation (1) | +-3 % | -1.09 % (CI) | -1.43 % (CI) | -0.94 % (CI) | chain10u | met on the schematic; not extracted (int_core not drawn) |
-| int_ota_dc_gain | >= 70 dB | 80.2 dB (CI) | 81.9 dB (CI) | 74.9 dB (CI) | intota | met |
-| we_leakage, 70 C fast | <= 20 pA | | | 19.8 pA (CI) | leak | met (stretch 2 pA missed) |
-| re_we_error, mean +- 3 sigma, 30 samples | +-10 mV | +8.86 / -4.04 mV | | | pstat | met |
-| test_gain_10u | +-1 % | +2.51 % (a) | | | test10u | open |
-| test_gain_100n | +-1 % | +8.2 % (a) | | | test100n | open |
-| test_gain_1n | +-1 % | no figure (a) | | | test1n | open |
-| noise_1n (estimate from .noise and kT/C) | <= 1 pA | 15.2 pA (CI) | | 16.2 pA (CI) | noise1n | open (2.45 pA at tt with the withdrawn redesign (a)) |
-| power at 1.8 V | <= 1 mW | 0.916 mW (a) | | | power | met |
+| gain_10u, 10 uA gain vs equation (1) | +-3 % | -1.07 % | -1.39 % | -0.77 % | chain10u | met on the schematic; not extracted (int_core not drawn) |
+| int_ota_dc_gain | >= 70 dB | 80.2 dB | 81.9 dB | 74.9 dB | intota | met |
+| we_leakage, 70 C fast | <= 20 pA | | | 19.9 pA | leak | met (stretch 2 pA missed) |
+| re_we_error, mean +- 3 sigma, 30 samples | +-10 mV | +9.04 / -8.37 mV | | | pstat | met |
+| test_gain_10u | +-1 % | +1.96 % | +2.52 % | -17.7 % | test10u | open |
+| test_gain_100n | +-1 % | +1.11 % | +1.25 % | +1.32 % | test100n | open |
+| test_gain_1n | +-1 % | +0.31 % | +0.38 % | +0.53 % | test1n | met |
+| noise_1n (estimate from .noise and kT/C) | <= 1 pA | 16.5 pA | 16.0 pA | 17.3 pA | noise1n | open |
+| power at 1.8 V | <= 1 mW | 0.787 mW | | | power | met |
 | model_gain_10u | +-1 % | | | | model | not built |
-| chain_tt, all three ranges | +-3 % | +4.0 % (a, b) (10 uA -1.8, 100 nA -1.0, 1 nA +4.0) | | | chain3 | open |
-| chain_100n (worst of x2, x16) | +-3 % | -52 % (a) (x2 +1.2) | -37 % (a) (x2 +0.4) | -120 % (a) (x16 -30) | chain100n | open |
-| pm_integrator / _cm | >= 45 deg | 62.4 / 52.8 (CI) | 63.5 / 54.2 (CI) | 59.9 / 50.2 (CI) | stabint | met |
-| pm_potentiostat | >= 45 deg | 79.9 (CI) | 81.2 (CI) | 78.7 (CI) | stabpstat | met |
-| pm_re_buffer | >= 45 deg | 62.8 (CI) | 66.1 (CI) | 58.2 (CI) | stabrebuf | met |
-| pm_pga / _cm | >= 45 deg | 84.9 / 85.6 (CI) | 81.8 / 86.2 (CI) | 84.6 / 84.9 (CI) | stabpga | met |
-| startup | 1 | 1 (CI) | 1 (CI) | 1 (CI) | startup | met |
+| chain_tt, all three ranges (worst) | +-3 % | -2.26 % (10 uA -2.26, 100 nA -0.71, 1 nA +0.46) | | | chain3 | met |
+| chain_100n (worst of x2, x16) | +-3 % | -66 % (x2 -1.20) | -43 % (x2 -1.55) | -92 % (x2 -1.49) | chain100n | open (x16) |
+| pm_integrator / _cm | >= 45 deg | 62.4 / 52.8 | 63.5 / 54.2 | 59.9 / 50.2 | stabint | met |
+| pm_potentiostat | >= 45 deg | 79.8 | 81.1 | 78.5 | stabpstat | met |
+| pm_re_buffer | >= 45 deg | 61.9 | 65.2 | 57.4 | stabrebuf | met |
+| pm_pga / _cm | >= 45 deg | 84.9 / 85.6 | 81.8 / 86.2 | 84.6 / 84.9 | stabpga | met |
+| startup | 1 | 1 | 1 | 1 | startup | met |
 | seq_bench / seq_reset | 0 / 0 | 0 / 0 | | | seqbench, seqreset | met |
+| seq_route / slack slow / slack fast | 0 / >= 0 / >= 0 ns | 0 / 0.58 / 0.16 ns | | | seqflow | met |
 
-(a) With the control-amplifier redesign of commit 14233da, since withdrawn (it missed
-re_we_error at 3 sigma): noise, power, chain and test figures with the present control
-amplifier come from the CI run of this commit where it had reached them. (b) chain3 read the
-first 1 nA window then; the deck now reads the second. The logic's flow rows (seq_route,
-seq_slack_slow, seq_slack_fast) were met in the previous CI run and are judged again in this
-one; the project rows (phasegen order, t_gap, hold, swap, preset) were met at every corner in
-`signoff sim` runs of phasegen.
-
-The 10 uA range converts within 1.5 % at every corner. On the low ranges the bank swap is now
-one break and one make at every edge at every corner (R19), the outputs are preset before the
-make (R10), and the PGA's plates stay on their references until its auto-zero has settled, so
-x2 on 100 nA reads +1.2 % at tt on steady windows; x16 on 100 nA, the 1 nA range, the test mode
-and the noise are open (signoff/pending, doc/failures.md).
+The project rows (phasegen order, t_gap, hold, swap, preset; chain100n's swap and overlap) are
+met at every corner in the same run. The 10 uA range converts within 1.4 % at every corner and
+the whole chain within 2.3 % on all three ranges at tt; x2 on 100 nA reads within 1.6 % at every
+corner. x16 on 100 nA, the test mode on 10 uA and 100 nA, and the noise are open
+(signoff/pending, doc/failures.md).
 
 ## Use
 
