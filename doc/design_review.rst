@@ -62,7 +62,7 @@ Review of the plan (R1 to R9)
 
 - Fix: 1 kHz decks start close to their operating point and read within six periods; pstat is nine DC points a sample; faults aim at short benches.
 - Test: .ci/run prints its wall time and the slowest benches.
-- Result now: .ci/run prints its wall time and the slowest runs; the run is over its budget (signoff/pending: ci-time).
+- Result now: .ci/run prints its wall time and the slowest runs: 33 min on 8 cores and 195 CPU-minutes in bench runs (CI run of 8a16440), under the 200 CPU-minute budget with little margin; the three test benches take 36 of them at each corner.
 
 
 Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R18), the trial
