@@ -233,3 +233,11 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
 - **A res_xhigh_po in the DDA's DC path left stabpstat without an operating point.** At E = 0
   the solution ran away (a node at -9e8 V) at every corner, and some pstat samples read volts.
   Fix: res_high_po, which every other DC path of the project uses.
+- **x16 on 100 nA reads -66 % at tt (open).** chain100n, tt, waveforms of WE, OUTP, the taps
+  and the PGA's summing nodes (signoff sim with a widened .save): before the taps close the
+  online bank ramps at about the rate of Iw (3.8 mV/us against 2.5); once they close, the ramp
+  runs at +24 nA on bank A's windows and -9 nA on bank B's for Iw = +10 nA. The N tap puts the
+  PGA's 16 pF Cin between INN and XN, and XN drifts 0.4 to 2.8 mV over the rest of the window
+  in auto-zero (the PGA OTA's output common mode recovering from phi2): 1 to 10 nA into INN.
+  The rest of the error, which alternates with the bank, is not found yet. At x2 the same
+  paths carry an eighth of that, and x2 reads -1.2 %.
