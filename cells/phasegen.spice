@@ -95,8 +95,8 @@ XI1 Q QB VDD VSS phasegen_inv
 * starved stages makes a sharp edge at every stage.
 * C: NMOS gate capacitor 10 x 5 um (about 0.42 pF, in inversion above the threshold where
 * the inverter trips); R: res_xhigh_po_0p35, l = rl, each length set from the phasegen
-* bench's edge times at tt (the switch in series keeps the resistor off any DC path, so its
-* voltage coefficients never meet a DC solve that could run away, as they did in ctrl_amp)
+* bench's edge times at tt; it carries no current at DC (in ctrl_amp's DC path this resistor
+* type left stabpstat without an operating point, doc/failures.md)
 .subckt phasegen_fdly A Y VDD VSS rl=10
 XI0 A ab VDD VSS phasegen_inv
 XMP X ab VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
