@@ -3,14 +3,20 @@
 #   make test       the project's own tests, then signoff run on each configuration
 #   make chain      the whole chain at tt on all three ranges, each range's gain error
 #   make check      the project's own tests only (the measurement code's)
+#   make crossings  each block's shortest bench at the crossing corners (outside CI): doc/crossings.md
+#   make layout     build/layout/int_core.gds from layout/int_core.py (klayout.db), and
+#                   int_core's sub-blocks for stabint
+#   make layout-png doc/int_core_layout.png from that GDS
 SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# a Python with the klayout module
+KLPY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl check pytest seqbench seqreset seqflow test signoff chain clean
+.PHONY: all rtl layout layout-png check pytest seqbench seqreset seqflow test signoff chain crossings clean
 
 all: rtl
 
@@ -38,19 +44,35 @@ seqreset: $(BUILD)/rtl/tb_reset.vvp
 seqflow:
 	bash flow/run.sh
 
+layout: $(BUILD)/layout/int_core.gds $(BUILD)/cells/int_core_parts.spice
+
+$(BUILD)/layout/int_core.gds: layout/int_core.py
+	$(KLPY) layout/int_core.py
+
+# int_core's sub-blocks without its top subcircuit: stabint's CMFB-loop cases use them
+$(BUILD)/cells/int_core_parts.spice: cells/int_core.spice
+	@mkdir -p $(BUILD)/cells
+	sed '/^\.subckt int_core /,/^\.ends int_core$$/d' $< > $@
+
+layout-png: $(BUILD)/layout/int_core.gds tools/layout_png.py
+	$(KLPY) tools/layout_png.py $(BUILD)/layout/int_core.gds doc/int_core_layout.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 check: rtl pytest
 
 # every configuration in signoff/, whole; only a last line of SIGNOFF PASS is signed off
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: check signoff
 
-chain: rtl
+chain: rtl layout
 	signoff sim signoff/fathomreadout.toml chain3 --corner tt
+
+crossings: rtl layout
+	bash tools/crossings.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -75,6 +75,7 @@ LSB nsb XRO.OUTP 1e14
 *     switches do the same and the servo carries no current
 LXP VOUTP XRO.XP 1e14
 LXN VOUTN XRO.XN 1e14
+* int_core is simulated extracted (flat): its inner nets are named xota_fp, not xota.fp, in the .nodeset
 * .nodeset (tt values; supply-near nodes relative to vdd): Newton fails from the default start
 * with the servos in place, gmin stepping and source stepping fail, and the transient op that
 * ngspice falls back to never settles through 1e14 H (it left the integrator at the rail)
@@ -87,9 +88,9 @@ RLP XRO.XPG.PARK_D 0 1k noisy=0
 RLI XRO.XPG.INJ_D 0 1k noisy=0
 .nodeset v(we)=0.40 v(re)=0.404 v(ce)=0.404 v(if)=0.404 v(xcell.sol)=0.404
 + v(xro.outp)=0.65 v(xro.outn)=0.648 v(xro.ta)=0.40 v(xro.tn)=0.40 v(xro.tp)=0.65
-+ v(xro.xint.cmfb)=0.708 v(xro.xint.xota.fp)=0.303 v(xro.xint.xota.fn)=0.303
-+ v(xro.xint.xota.tail)=0.951 v(xro.xint.xota.pkp)={vdd-0.348} v(xro.xint.xota.pkn)={vdd-0.348}
-+ v(xro.xint.xota.ncn)=0.965 v(xro.xint.xota.ncp)=0.233 v(xro.xint.xota.bp)=0.518
++ v(xro.xint.cmfb)=0.708 v(xro.xint.xota_fp)=0.303 v(xro.xint.xota_fn)=0.303
++ v(xro.xint.xota_tail)=0.951 v(xro.xint.xota_pkp)={vdd-0.348} v(xro.xint.xota_pkn)={vdd-0.348}
++ v(xro.xint.xota_ncn)=0.965 v(xro.xint.xota_ncp)=0.233 v(xro.xint.xota_bp)=0.518
 + v(voutp)=0.6245 v(voutn)=0.6245 v(xro.xp)=0.6245 v(xro.xn)=0.6245 v(xro.xpota.cmc)=0.633
 + v(xro.xpota.xcore.fp)=0.295 v(xro.xpota.xcore.fn)=0.295 v(xro.xpota.xcore.tail)={vdd-0.515}
 + v(xro.xpota.xcore.tpp)={vdd-0.25} v(xro.xpota.xcore.tpn)={vdd-0.25}

@@ -24,7 +24,7 @@ VIJ INJ 0 {vdd}
 XSEQ CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L DVALID OVRF VDD 0 seqlogic
 XPG CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L
-+ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
++ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB CMAI CMBI ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
 + VDD 0 phasegen
 CL1 ONA 0 100f
 CL2 ONB 0 100f
@@ -39,10 +39,14 @@ CL10 IR 0 100f
 CL11 IBH 0 100f
 CL12 IBL 0 100f
 CL13 PRE 0 100f
+CL14 CMBI 0 100f
+CL15 CMAI 0 100f
 .save v(VDD) v(CLK) v(ONA) v(ONB) v(RSTA) v(RSTB) v(TAPA) v(TAPB) v(AZ) v(REF) v(ITN) v(IR)
-+ v(IBH) v(IBL) v(CMA) v(CMB) v(PRE)
++ v(IBH) v(IBL) v(CMA) v(CMB) v(CMBI) v(CMAI) v(PRE)
 .control
-tran 0.1n 4700n
+* print step 0.5 ns, which is also the largest step: the edges' times came out the same as
+* with 0.1 ns (t_gap 2.911 ns, preset 0.922 ns at tt) in a quarter of the time
+tran 0.5n 4700n
 let vsup = vecmax(v(VDD))
 let h = vsup/2
 * P2 (2800 ns): bank B leaves, bank A joins
@@ -59,6 +63,9 @@ meas tran titn when v(ITN)=$&h rise=1 td=2700n
 meas tran tibl when v(IBL)=$&h rise=1 td=2700n
 meas tran trsta when v(RSTB)=$&h rise=1 td=2700n
 meas tran tref when v(REF)=$&h rise=1 td=2700n
+* the integrator's CMFB shares its Cs from the preset on (CMBI), never with its refresh (CMAI)
+meas tran tcmbi when v(CMBI)=$&h rise=1 td=2700n
+meas tran tcmbif when v(CMBI)=$&h fall=1 td=2700n
 * the falling edge before it (2175 ns): phi2 held until the auto-zero closes, which settles
 * with the PGA's plates on the references; then the plates leave them, then the taps close
 meas tran tclkf when v(CLK)=$&h fall=1 td=2100n
@@ -72,6 +79,7 @@ meas tran tirr when v(IR)=$&h rise=1 td=2100n
 * the swap over the whole run: no overlap of the banks, nor of the preset with a bank; one
 * make at each of P1, P2, P3 and none elsewhere (rises of ONA plus ONB after the park)
 let ovl = vecmax(v(CMA)*v(CMB)/(vsup*vsup))
+let ovli = vecmax(v(CMAI)*v(CMBI)/(vsup*vsup))
 * (from 100 ns: before the reset reaches the latches at power-up their state is not defined)
 let ovab = v(ONA)*v(ONB)/(vsup*vsup)
 let ovpre = v(PRE)*(v(ONA)+v(ONB))/(vsup*vsup)
@@ -90,12 +98,12 @@ while k < npts
   let prev = sw[k]
   let k = k + 1
 end
-if (tclk > 0 & taz > 0 & ttapa > 0 & trstb > 0 & tbrk > 0 & tmake > 0 & tprer > 0 & tpref > 0 & tref > 0 & tclkf > 0 & treff > 0 & tazr > 0 & ttapr > 0 & titn > 0 & tibl > 0 & tirf > 0 & trsta > 0 & titnf > 0 & tiblf > 0 & tibhr > 0 & tirr > 0)
+if (tclk > 0 & taz > 0 & ttapa > 0 & trstb > 0 & tbrk > 0 & tmake > 0 & tprer > 0 & tpref > 0 & tref > 0 & tclkf > 0 & treff > 0 & tazr > 0 & ttapr > 0 & titn > 0 & tibl > 0 & tirf > 0 & trsta > 0 & titnf > 0 & tiblf > 0 & tibhr > 0 & tirr > 0 & tcmbi > 0 & tcmbif > 0)
   let order = 1
   if (taz >= ttapa | ttapa >= trstb | trstb >= tmake | tbrk >= tmake | tmake >= titn | tirf >= titn | titn >= tibl | tbrk >= trsta | tibl >= tref)
     let order = 0
   end
-  if (tbrk >= tprer | tprer >= tpref | tpref > tmake)
+  if (tbrk >= tprer | tprer >= tpref | tpref > tmake | tcmbi < tprer | ovli > 0.1)
     let order = 0
   end
   if (tazr >= treff | treff >= ttapr | titnf >= tiblf | tiblf >= tibhr | tibhr >= tirr | ovl > 0.1 | bothon > 0.1 | preon > 0.1)
@@ -112,6 +120,8 @@ if (tclk > 0 & taz > 0 & ttapa > 0 & trstb > 0 & tbrk > 0 & tmake > 0 & tprer > 
   echo "sample_delay_ns = $&tsample"
   echo "az_before_tap_ns = $&settle_az"
   echo "preset_ns = $&tpre"
+  let tshare = (tcmbif - tcmbi)*1e9
+  echo "int_cmfb_share_ns = $&tshare"
   echo "swap_overlap = $&bothon"
   echo "swap_changes = $&nsw"
 else

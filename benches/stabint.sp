@@ -12,8 +12,10 @@ stabint: integrator loop phase margins (differential loop over four ranges and m
 *   2  10 uA with the cell, Iw = 10 uA, taps x2 (2 pF)
 *   3  100 nA with the cell: 4 pF bank (C46 on VCMR), taps x16 (16 pF), Iw = 100 nA
 *   4  1 nA with the cell: as 3 with the band-limit load (R1N), Iw = 1 nA
-* CMFB loop: built from int_core's own subcircuits (int_core_ota, int_core_cmfb, int_core_cmk, int_core_sw), which
-* int_core wires the same way, so that the break can sit at the gate of the controlled sinks:
+* CMFB loop: built from int_core's schematic subcircuits (int_core_ota, int_core_cmfb, int_core_cmk, int_core_sw;
+* build/cells/int_core_parts.spice, from `make layout`), which int_core wires the same way, so that
+* the break can sit at the gate of the controlled sinks (a net inside the extracted int_core; cases
+* 1 to 4 simulate the extraction):
 *   5  10 uA test-mode load, CMFB frozen in CMA (Cc alone)   6  same, frozen in CMB (Cs across Cc)
 *   7  1 nA load with the band-limit load, CMB
 * Cell (Randles, per docs): WE -(Rct 1 MOhm || Cdl 200 pF || Iw)- interface -Rs 1 kOhm- solution,
@@ -154,7 +156,7 @@ xcmk5 outp5 outn5 cms5 vcm ib5 vdd vss int_core_cmk  ; the CM keeper, beside the
 xswa5 ta5 inn5 hi vdd vss int_core_sw
 xswb5 tb5 inn5 lo vdd vss int_core_sw
 xswi5 ti5 inn5 hi vdd vss int_core_swi
-Cwi5 inn5 vss 150f   ; int_core's estimated wire loads, as in the cell
+Cwi5 inn5 vss 150f   ; wire loads as estimated before int_core was drawn (its extraction: INN 117 fF, OUTP 236 fF, OUTN 254 fF in all)
 Cwp5 outp5 vss 50f
 Cwn5 outn5 vss 50f
 xbk5 outp5 outn5 ta5 tb5 tp5 tn5 vcmr5 vrefr5 hi lo lo hi hi lo lo hi lo vdd vss int_banks
@@ -184,7 +186,7 @@ xcmk6 outp6 outn6 cms6 vcm ib6 vdd vss int_core_cmk  ; the CM keeper, beside the
 xswa6 ta6 inn6 hi vdd vss int_core_sw
 xswb6 tb6 inn6 lo vdd vss int_core_sw
 xswi6 ti6 inn6 hi vdd vss int_core_swi
-Cwi6 inn6 vss 150f   ; int_core's estimated wire loads, as in the cell
+Cwi6 inn6 vss 150f   ; wire loads as estimated before int_core was drawn (its extraction: INN 117 fF, OUTP 236 fF, OUTN 254 fF in all)
 Cwp6 outp6 vss 50f
 Cwn6 outn6 vss 50f
 xbk6 outp6 outn6 ta6 tb6 tp6 tn6 vcmr6 vrefr6 hi lo lo hi hi lo lo hi lo vdd vss int_banks
@@ -214,7 +216,7 @@ xcmk7 outp7 outn7 cms7 vcm ib7 vdd vss int_core_cmk  ; the CM keeper, beside the
 xswa7 ta7 inn7 hi vdd vss int_core_sw
 xswb7 tb7 inn7 lo vdd vss int_core_sw
 xswi7 ti7 inn7 lo vdd vss int_core_swi
-Cwi7 inn7 vss 150f   ; int_core's estimated wire loads, as in the cell
+Cwi7 inn7 vss 150f   ; wire loads as estimated before int_core was drawn (its extraction: INN 117 fF, OUTP 236 fF, OUTN 254 fF in all)
 Cwp7 outp7 vss 50f
 Cwn7 outn7 vss 50f
 xbk7 outp7 outn7 ta7 tb7 tp7 tn7 vcmr7 vrefr7 hi lo lo hi hi lo lo lo hi vdd vss int_banks

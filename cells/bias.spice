@@ -1,8 +1,6 @@
 * bias: master current, 2 uA bias outputs, VCM divider and the two class-AB reference buffers
 * (VCMR, VREFR) that carry the bank reset charge (R1).
 *
-* Ports (doc/blocks.md): IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS
-*
 * Master: TEST low, the bench sources 2 uA into IBIAS, passed by MSI into the NMOS-lvt diode MN0.
 * TEST high: IBIAS is open (production test), MSI is off and MST connects a 225 kOhm res_high_po
 * string from VREFH (0.90 V) into MN0: I = (0.90 - Vgs(MN0)) / R, about 2 uA (Vgs about 0.45 V).

@@ -1,13 +1,7 @@
 * injector: test-mode charge injector, Ctest = 1 pF MIM, packet Ctest * (VREFH - VREFL) = 0.5 pC.
-* Ports (doc/blocks.md): TI VREFR VREFH VREFL IR IBH IBL VDD VSS
-*
-* Ctest from TI (top) to the bottom node BOT. Switches: TI-VREFR (IR), BOT-VREFH (IBH), BOT-VREFL
-* (IBL). The switch TI-INN (ITN) belongs to int_core.
-* Firing order (doc/blocks.md, phasegen makes it; levels active high):
-*   CLK rising, step 6 (after the new bank is on INN): IR off (TI floats at VREFR), ITN on (TI to
-*   INN), then IBH off, IBL on: BOT falls 0.5 V and 0.5 pC leaves INN's bank (a positive Iw).
-*   CLK falling, step 1: ITN off (TI off INN first), then IBL off, IBH on (BOT back to VREFH),
-*   then IR on (TI back to VREFR). Recharging with TI off INN keeps the packet in the bank (R5).
+* Ctest from TI (top) to the bottom node BOT; the switch TI-INN (ITN) belongs to int_core. The
+* firing order is in doc/blocks.md: the packet leaves INN's bank after the make, and Ctest is
+* recharged with TI off INN (R5).
 * Only the top-plate switch's charge reaches INN: IR's turn-off charge lands on TI and moves
 * with it. IR is an NMOS W=0.84 L=0.15 with a half-size dummy (W=0.42, source and drain on TI,
 * gate IR inverted): channel and overlap charge cancel to first order (budget 0.25 fC, 0.05 %).

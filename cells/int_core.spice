@@ -14,9 +14,7 @@ xcmk OUTP OUTN CMFB VCM IB VDD VSS int_core_cmk  ; CM keeper: defines the CM at 
 xswa TA INN ONA VDD VSS int_core_sw  ; bank A top plate to INN, carries Iw (10 uA)
 xswb TB INN ONB VDD VSS int_core_sw  ; bank B top plate to INN, carries Iw (10 uA)
 xswi TI INN ITN VDD VSS int_core_swi  ; injector top plate to INN, carries one 0.5 pC packet
-CwINN INN VSS 150f  ; estimated wire load (INN, short and shielded)
-CwOUTP OUTP VSS 50f  ; estimated wire load
-CwOUTN OUTN VSS 50f  ; estimated wire load
+* wiring capacitance: from the extraction of layout/int_core.py (the estimated loads are gone)
 .ends int_core
 
 * ---- the OTA with its bias. CMFB: gate of the controlled sink halves; VBN: IB diode (sinks' gate) ----
@@ -167,7 +165,10 @@ xmpkn OUTN NCP PKN VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6
 * are about 20 pF, so Cs is large: Cc 2.5 pF and Cs 5 pF a side correct about 29 % of a level
 * error each period (Cc 0.5 and Cs 0.25 pF corrected 1.5 %: after a start or a mode change the
 * output CM took about 60 periods to settle, 60 ms at 1 kHz) and pass 18 % of an output CM step
-* straight to the gates. Cs is switched in CMB (CLK low): its kick on the outputs is common mode.
+* straight to the gates. The top (cells/readout.spice) drives CMB only while OUTP and OUTN sit at
+* VCMR, from the preset to just after the make, and CMA for the rest of CLK high: shared at
+* mid-window, with OUTP away from VCMR by half a window's swing, Cs kicked the outputs
+* differentially and WE by 7 to 9 mV (step bench).
 .subckt int_core_cmfb OUTP OUTN CMFB VCM VBN CMA CMB VDD VSS
 xccp OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  ; Cc, 2.5 pF: senses OUTP
 xccn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2  ; Cc, 2.5 pF: senses OUTN

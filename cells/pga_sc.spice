@@ -7,7 +7,9 @@
 *   1/f noise are stored on Cin, Cf is reset); the selected bottom plates track TP/TN.
 * AZ falling: the top plates open - the sample.
 * phi2 (REF high): selected bottom plates go to the references (P: VCMR, N: VREFR), so
-*   OUTP - OUTN = (Cin/Cf) * ((V(TN) - VREFR) - (V(TP) - VCMR)) at the sample.
+*   OUTP - OUTN = (Cn/Cf) * (V(TN) - VREFR) - (Cin/Cf) * (V(TP) - VCMR) at the sample, with Cn
+*   the tapped N-side capacitance: Cin at x2 and x4, 4 Cu at x8 and x16 (sections 2 and 3
+*   never tap, see below).
 * A section that its GBk does not select keeps its bottom plate on its reference in both phases,
 * and its top plate is taken off XP/XN (static series switch) and parked on VCMR: left on the
 * summing node, the 14 pF of unselected sections would hold the feedback factor at x2 to
@@ -95,24 +97,26 @@ xcn1_0 TN1 BN1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn1_1 TN1 BN1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xsn1t BN1 TN TAP1 REF1 VDD VSS pga_sc_tg2
 xsn1r BN1 VREFR REF1 TAP1 VDD VSS pga_sc_tg2
-* section 2 (GB2: 4 Cu), bottom plate BN2
-xcn2_0 TN2 BN2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn2_1 TN2 BN2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn2_2 TN2 BN2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn2_3 TN2 BN2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsn2t BN2 TN TAP2 REF2 VDD VSS pga_sc_tg4
-xsn2r BN2 VREFR REF2 TAP2 VDD VSS pga_sc_tg4
-* section 3 (GB3: 8 Cu), bottom plate BN3
-xcn3_0 TN3 BN3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn3_1 TN3 BN3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn3_2 TN3 BN3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn3_3 TN3 BN3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn3_4 TN3 BN3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn3_5 TN3 BN3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn3_6 TN3 BN3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn3_7 TN3 BN3 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsn3t BN3 TN TAP3 REF3 VDD VSS pga_sc_tg8
-xsn3r BN3 VREFR REF3 TAP3 VDD VSS pga_sc_tg8
+* sections 2 and 3 (GB2: 4 Cu, GB3: 8 Cu) never tap: their bottom plates stay on VREFR. The
+* N tap reads the bank's top plate (INN) against VREFR, but every tapped plate also takes its
+* Cn * (V(INN) - VREFR) from INN each period, which the bank (4 pF on the low ranges) then
+* reads: with all 16 pF tapped at x16, the integrator's offset and Iw*Zin (about 35 kOhm at
+* x16) came through 16 pF. chain100n x16, all 16 pF against 4 pF tapped: -1.87 / -2.89 % (tt),
+* -8.3 / -4.4 % (ss_cold), +3.9 / -2.4 % (ff_hot), output offset -89 / -27 mV at tt;
+* leak16 at ff_hot, 6 samples: 9.7 to 128 pA against 2.0 to 34 pA (2 pF tapped read -3.1 %
+* at tt; signoff sim runs with the drawn int_core extracted)
+xcn2_0 TN2 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn2_1 TN2 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn2_2 TN2 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn2_3 TN2 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3_0 TN3 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3_1 TN3 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3_2 TN3 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3_3 TN3 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3_4 TN3 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3_5 TN3 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3_6 TN3 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn3_7 TN3 VREFR sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * section 1 top plate: on XN when GB1 selects it (NMOS, regular Vt for low leakage on
 * the summing node; W = 1 um, about 1600 Ohm at ss_cold for its 2 pF), else parked on VCMR

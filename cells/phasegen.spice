@@ -1,23 +1,5 @@
-* fathomreadout: phasegen, the ordered non-overlapping switch drivers
-*
-* Every switch phase is a gate of delayed copies of CLK (unit chain c0..c11, about 0.5 ns a
-* unit at tt; slow phases cs21, cref, ctap, each a falling-edge RC delay of a unit tap that
-* rises with it), so the order holds at every corner. The bank,
-* park and injector levels arrive from the sequencer half a period early (set at the falling
-* edge, R19) and are latched inside the break window BRK = c3.!c6; the latches are set to
-* the park at once while PARK_L is high.
-*   rising:  c0 AZ off (the sample), c1 taps off, c2 incoming bank leaves reset, c3 break,
-*            c3+ latches take the next window's levels, c4 preset OUTP/OUTN to VCMR (R10),
-*            c6 preset off and make (t_gap = c6 - c0), c5..c8 injector fires, c8 outgoing
-*            bank to reset, c9 REF on (phi2)
-*   falling: c0 ITN off, c1 IBL off, c5 IBH on, c6 IR on; cs21 AZ on (phi2 held about
-*            24 ns at tt, the user samples at the edge); cref REF off (about 200 ns at tt,
-*            160 ns at ff_hot, 260 ns at ss_cold), the PGA's
-*            bottom plates leave the references only once the auto-zero and the integrator's
-*            CMFB kick have settled (a plate that moves at the tap carries Cin times its move
-*            into INN, R4); ctap taps on (about 15 ns later)
-*   CMFB:    CMA = c10.c0 (CLK high), CMB = NOR(c1, c11) (CLK low)
-* No bank latched (both low) is taken as the park of bank A (R6).
+* fathomreadout: phasegen, the ordered non-overlapping switch drivers. The order of every
+* switch at each clock edge is in doc/blocks.md; here, the gates that make it.
 
 * ---------------------------------------------------------------- gates
 * logic inverter: minimum NMOS, PMOS twice as wide for about equal edges
@@ -93,23 +75,23 @@ XI1 Q QB VDD VSS phasegen_inv
 * 5 ns) and A's fall after the discharge of X through the poly resistor (RC from rl; 0.81 RC
 * to the inverter's threshold). One slow node and two sharp edges an edge, where a chain of
 * starved stages makes a sharp edge at every stage.
-* C: NMOS gate capacitor 10 x 5 um (about 0.42 pF, in inversion above the threshold where
-* the inverter trips); R: res_xhigh_po_0p35, l = rl, each length set from the phasegen
-* bench's edge times at tt; it carries no current at DC (in ctrl_amp's DC path this resistor
-* type left stabpstat without an operating point, doc/failures.md)
-.subckt phasegen_fdly A Y VDD VSS rl=10
+* C: NMOS gate capacitor cw x cl um (10 x 5: about 0.42 pF, in inversion above the threshold
+* where the inverter trips); R: res_high_po_0p35, l = rl (about 0.9 kOhm/um), each length set
+* from the edge times at tt. res_xhigh_po here gave noise1n a false operating point (a delay's
+* capacitor node at 2.7 V with the supply at 1.8, doc/failures.md).
+.subckt phasegen_fdly A Y VDD VSS rl=10 cw=10 cl=5
 XI0 A ab VDD VSS phasegen_inv
 XMP X ab VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN X ab r1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XR r1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={rl}
-XC VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR r1 VSS VSS sky130_fd_pr__res_high_po_0p35 l={rl}
+XC VSS X VSS VSS sky130_fd_pr__nfet_01v8 w={cw} l={cl} ad={0.29*cw} as={0.29*cw} pd={2*cw+0.58} ps={2*cw+0.58}
 XI1 X xb VDD VSS phasegen_inv
 XI2 xb Y VDD VSS phasegen_inv
 .ends
 
 * ---------------------------------------------------------------- the block
 .subckt phasegen CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L
-+ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
++ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB CMAI CMBI ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
 + VDD VSS
 
 * clock input buffer and the unit chain c0..c11
@@ -127,11 +109,19 @@ XD9 c8 c9 VDD VSS phasegen_dly
 XD10 c9 c10 VDD VSS phasegen_dly
 XD11 c10 c11 VDD VSS phasegen_dly
 * slow phases, each a falling-edge delay of the unit chain (rising with it): cs21 = c0 with
-* its fall delayed about 20 ns, cref = c9 with its fall delayed about 190 ns, ctap = cref
-* with its fall delayed about 14 ns
-XS1 c0 cs21 VDD VSS phasegen_fdly rl=7
-XS2 c9 cref VDD VSS phasegen_fdly rl=70
-XS3 cref ctap VDD VSS phasegen_fdly rl=4.4
+* its fall delayed about 20 ns, cref = c9 with its fall delayed about 190 ns, ctap = crefs
+* (cref, or crefl on the low ranges) with its fall delayed about 14 ns
+XS1 c0 cs21 VDD VSS phasegen_fdly rl=43
+XS2 c9 cref VDD VSS phasegen_fdly rl=54 cw=20 cl=20
+* on the 100 nA and 1 nA ranges (R10U low) REF falls 1.4 to 2.1 us after CLK's falling edge: at
+* x16 the PGA's auto-zero from a full-scale read (0.4 V) takes about 1 us to settle, and the N
+* tap carries Cin (16 pF) times what is left into INN (chain100n, x16: 3 to 5 mV, up to 80 fC of a
+* window's 100 fC); the 10 uA range (x2, 625 ns half period) keeps the short delay
+XS4 c9 crefl VDD VSS phasegen_fdly rl=215 cw=50 cl=20
+XI30 cref crefb VDD VSS phasegen_inv
+XG30 crefl r10ub crefl1 VDD VSS phasegen_nand2
+XG31 crefb crefl1 crefs VDD VSS phasegen_nand2
+XS3 crefs ctap VDD VSS phasegen_fdly rl=27
 
 * windows: BRK = c3.!c6 (both banks off, the latches open), RWIN = c2.!c8 (no bank enters
 * reset)
@@ -190,7 +180,7 @@ XO22 preb PRE VDD VSS phasegen_drv
 XG9 c0 cs21 az1 VDD VSS phasegen_nor2
 XI12 az1 az2 VDD VSS phasegen_inv
 XO5 az2 AZ VDD VSS phasegen_drv
-XG10 c9 cref ref1 VDD VSS phasegen_nor2
+XG10 c9 crefs ref1 VDD VSS phasegen_nor2
 XO6 ref1 REF VDD VSS phasegen_drv
 
 * taps: TAP = NOR(c1, ctap); TAPx = TAP.ONx'.!PARK'
@@ -206,6 +196,21 @@ XO9 cmab CMA VDD VSS phasegen_drv
 XG15 c1 c11 cmb1 VDD VSS phasegen_nor2
 XI13 cmb1 cmb2 VDD VSS phasegen_inv
 XO10 cmb2 CMB VDD VSS phasegen_drv
+* the integrator's CMFB shares its Cs with Cc only in CMBI = c6.!(c6 delayed about 30 ns),
+* from the end of the preset to just after the make, while OUTP and OUTN are at VCMR, and
+* refreshes it in CMAI = c10.c0.(c6 delayed), the rest of CLK high (two units after CMBI
+* falls). Sharing in CMB, at mid-window with OUTP up to half a window's swing from VCMR, kicked
+* the outputs differentially, WE spiked 7 to 9 mV, and the control loop, which follows WE,
+* carried it through Cdl into the reads (step, 100 nA: second window +5.0 % at tt, +1.0 % with
+* the integrator's Cs never shared). With the clock stopped low both are off.
+XS5 c6b c6nd VDD VSS phasegen_fdly rl=65
+XG32 c6 c6nd cmbib VDD VSS phasegen_nand2
+XO23 cmbib CMBI VDD VSS phasegen_drv
+XI33 c6nd c6ndb VDD VSS phasegen_inv
+XD34 c6ndb c6ndc VDD VSS phasegen_dly
+XD35 c6ndc c6ndd VDD VSS phasegen_dly
+XG33 c10 c0 c6ndd cmaib VDD VSS phasegen_nand3
+XO24 cmaib CMAI VDD VSS phasegen_drv
 
 * injector: ITN = INJ'.c7.c0, IBL = INJ'.c8.c1, IBH = !(INJ'.c5), IR = !(INJ'.c6)
 XG16 inj_d c7 c0 itnb VDD VSS phasegen_nand3
@@ -245,6 +250,8 @@ Cw7 AZ VSS 50f
 Cw8 REF VSS 50f
 Cw9 CMA VSS 50f
 Cw10 CMB VSS 50f
+Cw23 CMBI VSS 50f
+Cw24 CMAI VSS 50f
 Cw11 ITN VSS 30f
 Cw12 IR VSS 30f
 Cw13 IBH VSS 30f

@@ -11,9 +11,10 @@
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD VSS
 XBIAS IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS bias
 XPG CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L
-+ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
++ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB CMAI CMBI ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
 + VDD VSS phasegen
-XINT VREFL WE OUTP OUTN TA TB TI VCM VCMR IB_INT ONA ONB ITN CMA CMB VDD VSS int_core
+* the integrator's CMFB shares its Cs in CMBI, at the make, and refreshes it in CMAI (phasegen)
+XINT VREFL WE OUTP OUTN TA TB TI VCM VCMR IB_INT ONA ONB ITN CMAI CMBI VDD VSS int_core
 XBANK OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS int_banks
 XINJ TI VREFR VREFH VREFL IR IBH IBL VDD VSS injector
 * the PGA OTA's OUTP is the pin VOUTN, its OUTN the pin VOUTP

@@ -91,14 +91,27 @@ def test_test_gain_rejects_zero_itest():
         rm.test_gain_error_pct(0.1, 0.0, 0.0, 0.5, 0.0, 1e-9, 0.0)
 
 
+# the functions take any balanced pattern: most cases below use an eight-read one, whose
+# on and off reads also have equal sums of k^2; the decks read four (DECK_PATTERN)
 PATTERN = (1, 0, 0, 1, 0, 1, 1, 0)
+DECK_PATTERN = (1, 0, 0, 1)
 
 
 def test_decks_pattern_is_this_and_balanced():
     import gen_test_decks
-    assert tuple(gen_test_decks.PATTERN) == PATTERN
-    on, off = rm.state_means(PATTERN, [float(s) for s in PATTERN])
+    assert tuple(gen_test_decks.PATTERN) == DECK_PATTERN
+    on, off = rm.state_means(DECK_PATTERN, [float(s) for s in DECK_PATTERN])
     assert (on, off) == (1.0, 0.0)
+
+
+def test_deck_pattern_cancels_linear_drift_not_quadratic():
+    # on, off, off, on: equal sums of k (0 + 3 = 1 + 2), not of k^2 (9 against 5)
+    lin = [0.01 + 0.003 * k + 0.2 * s for k, s in enumerate(DECK_PATTERN)]
+    on, off = rm.state_means(DECK_PATTERN, lin)
+    assert on - off == pytest.approx(0.2, abs=1e-12)
+    quad = [0.001 * k * k + 0.2 * s for k, s in enumerate(DECK_PATTERN)]
+    on, off = rm.state_means(DECK_PATTERN, quad)
+    assert on - off == pytest.approx(0.2 + 0.002, abs=1e-12)
 
 
 def test_state_means_cancel_quadratic_drift():
@@ -536,3 +549,117 @@ def test_bench_test_one_group_has_no_halves():
                                      drift=(0.002, -0.0003, 0.0))))
     assert f["err_pct"] == pytest.approx(-0.3, abs=1e-9)
     assert "err_half1_pct" not in f and "err_half2_pct" not in f
+
+
+# ------------------------------------------------------------------ step (second window after a current step)
+
+def _step_log(err1=-10.0, err2=0.5, late_eq1=-1.0, drift=0.02, w0=(-0.2, -0.2),
+              make=((3.7, 4.1), (4.5, 5.0))):
+    """A step bench's samples with known answers on both ranges: the settled step is
+    late_eq1 % off equation (1), W1 and W2 err1 and err2 % off the settled step, WL drift %
+    of the step above WLP."""
+    v = {}
+    for (tag, fs, i0, i1), b, (m_step, m_next) in zip(
+            (("100n", 100e3, -40e-9, 40e-9), ("1n", 1e3, -0.4e-9, 0.4e-9)), w0, make):
+        g = rm.ideal_gain(fs, 4e-12, 2e-12, 1e-12)
+        s = g * (i1 - i0) * (1 + late_eq1 / 100)
+        v.update({f"fs_{tag}": repr(fs), f"cint_{tag}": "4e-12", f"cin_{tag}": "2e-12",
+                  f"cf_{tag}": "1e-12", f"i_before_{tag}": repr(i0), f"i_after_{tag}": repr(i1),
+                  f"v_before_{tag}": repr(b), f"v_first_{tag}": repr(b + s * (1 + err1 / 100)),
+                  f"v_second_{tag}": repr(b + s * (1 + err2 / 100)),
+                  f"v_late_prev_{tag}": repr(b + s * (1 - drift / 100)),
+                  f"v_late_{tag}": repr(b + s),
+                  f"inn_make_step_{tag}_mv": repr(m_step), f"inn_make_next_{tag}_mv": repr(m_next)})
+    return v
+
+
+def test_step_known_answer():
+    f = dict(rm.bench_step(_step_log()))
+    for tag in ("100n", "1n"):
+        assert f[f"err2_{tag}_pct"] == pytest.approx(0.5, abs=1e-9)
+        assert f[f"err1_{tag}_pct"] == pytest.approx(-10.0, abs=1e-9)
+        assert f[f"late_eq1_{tag}_pct"] == pytest.approx(-1.0, abs=1e-9)
+        # W2 read 0.5 % over a step that is itself 1 % short of equation (1)
+        assert f[f"err2_eq1_{tag}_pct"] == pytest.approx((1.005 * 0.99 - 1) * 100, abs=1e-9)
+        assert f[f"err1_eq1_{tag}_pct"] == pytest.approx((0.9 * 0.99 - 1) * 100, abs=1e-9)
+        assert f[f"late_drift_{tag}_pct"] == pytest.approx(0.02, abs=1e-9)
+    assert f["inn_make_step_100n_mv"] == 3.7 and f["inn_make_next_1n_mv"] == 5.0
+    # a negative error, and the ranges kept apart
+    v = _step_log(err2=-2.5)
+    v["v_second_1n"] = _step_log(err2=0.25)["v_second_1n"]
+    f = dict(rm.bench_step(v))
+    assert f["err2_100n_pct"] == pytest.approx(-2.5, abs=1e-9)
+    assert f["err2_1n_pct"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_step_before_window_bias_only_scales_err2():
+    # W0 read 1 % of the step high: err2 = (W2 - WL) / (WL - W0) grows by 1 / (1 - 0.01)
+    v = _step_log(err2=0.5)
+    g = rm.ideal_gain(100e3, 4e-12, 2e-12, 1e-12)
+    s = g * 80e-9 * 0.99
+    v["v_before_100n"] = repr(-0.2 + 0.01 * s)
+    f = dict(rm.bench_step(v))
+    assert f["err2_100n_pct"] == pytest.approx(0.5 / 0.99, abs=1e-9)
+
+
+def test_step_catches_swapped_windows_factor_two_and_sign():
+    v = _step_log(err1=-10.0, err2=0.5)
+    v["v_first_100n"], v["v_second_100n"] = v["v_second_100n"], v["v_first_100n"]
+    f = dict(rm.bench_step(v))
+    assert f["err2_100n_pct"] == pytest.approx(-10.0, abs=1e-9)
+    assert f["err1_100n_pct"] == pytest.approx(0.5, abs=1e-9)
+    # the late window and the one before it swapped: the drift changes sign
+    v = _step_log(drift=0.02)
+    v["v_late_1n"], v["v_late_prev_1n"] = v["v_late_prev_1n"], v["v_late_1n"]
+    assert dict(rm.bench_step(v))["late_drift_1n_pct"] == pytest.approx(-0.02, rel=1e-3)
+    # PGA at x4 in the log: the settled step is half of equation (1) at x4
+    v = _step_log(late_eq1=0.0)
+    v["cin_1n"] = "4e-12"
+    assert dict(rm.bench_step(v))["late_eq1_1n_pct"] == pytest.approx(-50.0, abs=1e-9)
+    # the window at twice the period: equation (1) doubles
+    v = _step_log(late_eq1=0.0)
+    v["fs_100n"] = "50000"
+    assert dict(rm.bench_step(v))["late_eq1_100n_pct"] == pytest.approx(-50.0, abs=1e-9)
+    # a step of twice the current in the log
+    v = _step_log(late_eq1=0.0)
+    v["i_after_1n"] = repr(1.2e-9)
+    assert dict(rm.bench_step(v))["late_eq1_1n_pct"] == pytest.approx(-50.0, abs=1e-9)
+    # the step's currents swapped: the reading is of the other sign, no figure
+    v = _step_log()
+    v["i_before_100n"], v["i_after_100n"] = v["i_after_100n"], v["i_before_100n"]
+    with pytest.raises(rm.MeasError):
+        rm.bench_step(v)
+
+
+@pytest.mark.parametrize("key,value", [
+    ("v_second_100n", None), ("v_late_1n", None), ("fs_1n", None), ("inn_make_next_100n_mv", None),
+    ("v_second_1n", "0.2x"), ("v_before_100n", "nan"), ("cint_100n", "0"), ("cf_1n", "-1e-12"),
+    ("i_after_1n", "-4e-10"), ("v_late_100n", "-0.2"), ("inn_make_step_1n_mv", "-1"),
+    ("fs_100n", "inf")])
+def test_step_fails_on_missing_or_garbled(key, value):
+    v = _step_log()
+    if value is None:
+        del v[key]
+    else:
+        v[key] = value
+    with pytest.raises(rm.MeasError):
+        rm.bench_step(v)
+
+
+def test_step_cli_prints_figures_and_fails_on_garbled(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{k} = {x}\n" for k, x in _step_log(err2=-0.75).items()))
+    cmd = [sys.executable, os.path.join(ROOT, "tools", "readout_meas.py"), "step", str(log)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    f = dict(ln.split(" = ") for ln in r.stdout.splitlines())
+    assert float(f["err2_100n_pct"]) == pytest.approx(-0.75, abs=1e-4)
+    assert float(f["err2_1n_pct"]) == pytest.approx(-0.75, abs=1e-4)
+    log.write_text(log.read_text().replace("v_late_1n = ", "v_late_1n = x"))
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "err2" not in r.stdout
+    log.write_text("step: 2 samples were not found\n")
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    assert r.returncode == 1
+    assert r.stdout == ""

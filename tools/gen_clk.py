@@ -20,7 +20,7 @@ def pwl_points(segs, edge=2e-9):
     pts = [(0.0, 0)]
     last = 0.0
     for start, period, count in segs:
-        if start < last:
+        if start < last - 1e-12:   # 1 ps: the sum of periods carries rounding
             raise SystemExit(f"segment at {start} starts before the last one ends ({last})")
         for k in range(count):
             t = start + k * period

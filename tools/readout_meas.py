@@ -251,9 +251,9 @@ def bench_test(v):
     i_test = ctest * dv * fs
     out = [("itest_a", i_test),
            ("err_pct", test_reads_error_pct(states, vt, vh, vl, i_test, i_ext_hi, i_ext_lo))]
-    # each half of the reads alone, when both halves are balanced (the decks' on, off, off, on,
-    # off, on, on, off is): their difference shows reads that are not settled. Each half cancels
-    # only a linear drift; the figure above, over all the reads, also a quadratic one.
+    # each half of the reads alone, when both halves are balanced (the decks' on, off, off, on
+    # is: on, off and off, on): their difference shows reads that are not settled. A half
+    # cancels only a constant drift; the figure above, over all the reads, also a linear one.
     n = len(states)
     h = n // 2
     if n % 2 == 0 and _balanced(states[:h]) and _balanced(states[h:]):
@@ -267,6 +267,60 @@ def bench_leak(v):
     fs, cint, cin, cf, v0 = need(v, "fs_1n", "cint_1n", "cin_1n", "cf_1n", "v_open")
     i = input_current(v0, ideal_gain(fs, cint, cin, cf))
     return [("leak_signed_pa", i * 1e12), ("leak_pa", abs(i) * 1e12)]
+
+
+def step_errors(v_before, v_first, v_second, v_late, v_late_prev, i_before, i_after, g_ideal):
+    """A current step read on windows before it (W0), the first and second after it (W1, W2),
+    a late one (WL) and the one before that (WLP). The step is the settled reading WL - W0.
+
+    err1, err2: (Wk - W0) / (WL - W0) - 1 in %, the first and second windows' reading of the
+    step against the settled one (err2 equals (W2 - WL) / (WL - W0)); *_eq1: the same reads
+    and the settled one against equation (1), g_ideal * (i_after - i_before); late_drift:
+    (WL - WLP) / (WL - W0) in %, how far WL is from settled.
+    """
+    if not g_ideal > 0:
+        raise MeasError(f"ideal gain must be positive, got {g_ideal}")
+    di = i_after - i_before
+    if di == 0:
+        raise MeasError("the currents before and after the step are equal")
+    ideal = g_ideal * di
+    settled = v_late - v_before
+    # a read step under a tenth of the ideal one, or of the other sign, is no step reading
+    if not settled / ideal > 0.1:
+        raise MeasError(f"the settled step {settled:.6g} V is not a reading of the "
+                        f"ideal {ideal:.6g} V")
+    return {"err1_pct": ((v_first - v_before) / settled - 1.0) * 100.0,
+            "err2_pct": ((v_second - v_before) / settled - 1.0) * 100.0,
+            "err1_eq1_pct": ((v_first - v_before) / ideal - 1.0) * 100.0,
+            "err2_eq1_pct": ((v_second - v_before) / ideal - 1.0) * 100.0,
+            "late_eq1_pct": (settled / ideal - 1.0) * 100.0,
+            "late_drift_pct": (v_late - v_late_prev) / settled * 100.0}
+
+
+STEP_RANGES = ("100n", "1n")
+
+
+def bench_step(v):
+    """step: per low range, the second window after a current step against the settled step
+    (the row), the first window's shortfall, the same against equation (1), the late window's
+    drift and INN's excursion at the two makes around the step (mV)."""
+    out = []
+    for tag in STEP_RANGES:
+        fs, cint, cin, cf, i0, i1, w0, w1, w2, wlp, wl, m_step, m_next = need(
+            v, f"fs_{tag}", f"cint_{tag}", f"cin_{tag}", f"cf_{tag}",
+            f"i_before_{tag}", f"i_after_{tag}", f"v_before_{tag}", f"v_first_{tag}",
+            f"v_second_{tag}", f"v_late_prev_{tag}", f"v_late_{tag}",
+            f"inn_make_step_{tag}_mv", f"inn_make_next_{tag}_mv")
+        e = step_errors(w0, w1, w2, wl, wlp, i0, i1, ideal_gain(fs, cint, cin, cf))
+        for key in ("err2_pct", "err1_pct", "err2_eq1_pct", "err1_eq1_pct", "late_eq1_pct",
+                    "late_drift_pct"):
+            name = key.replace("_pct", f"_{tag}_pct")
+            out.append((name, e[key]))
+        for name, x in ((f"inn_make_step_{tag}_mv", m_step), (f"inn_make_next_{tag}_mv", m_next)):
+            if x < 0:
+                raise MeasError(f"{name} is an excursion and cannot be negative: {x}")
+            out.append((name, x))
+    return out
 
 
 def bench_pstat(v):
@@ -477,6 +531,7 @@ BENCHES = {
     "test1n": bench_test,
     "leak": bench_leak,
     "pstat": bench_pstat,
+    "step": bench_step,
     "noise1n": bench_noise1n,
 }
 

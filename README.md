@@ -38,14 +38,16 @@ Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and 
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from the `.ci/run` of commit 8a16440 on a
-clean clone (2026-12-23, 33 min on 8 cores, 195 CPU-minutes in bench runs; SIGNOFF OPEN). Every
+Figures from the schematic (before int_core was drawn), from the `.ci/run` of commit 8a16440 on a
+clean clone (2026-12-23, 33 min on 8 cores, 195 CPU-minutes in bench runs; SIGNOFF OPEN). int_core
+is now drawn (`layout/int_core.py`, `doc/blocks.md`) and every bench that includes it simulates its
+extraction; its own sign-off is `signoff/int_core.toml`. Every
 unmet row stands in `signoff/pending` with its reason. `make test` remakes the table in
 `build/signoff/fathomreadout/spec/table.md`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| gain_10u, 10 uA gain vs equation (1) | +-3 % | -1.07 % | -1.39 % | -0.77 % | chain10u | met on the schematic; not extracted (int_core not drawn) |
+| gain_10u, 10 uA gain vs equation (1) | +-3 % | -1.07 % | -1.39 % | -0.77 % | chain10u | met on the schematic; extracted int_core, tt: -1.06 % (signoff sim) |
 | int_ota_dc_gain | >= 70 dB | 80.2 dB | 81.9 dB | 74.9 dB | intota | met |
 | we_leakage, 70 C fast | <= 20 pA | | | 19.9 pA | leak | met (stretch 2 pA missed) |
 | re_we_error, mean +- 3 sigma, 30 samples | +-10 mV | +9.04 / -8.37 mV | | | pstat | met |

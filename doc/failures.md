@@ -241,3 +241,70 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   in auto-zero (the PGA OTA's output common mode recovering from phi2): 1 to 10 nA into INN.
   The rest of the error, which alternates with the bank, is not found yet. At x2 the same
   paths carry an eighth of that, and x2 reads -1.2 %.
+- **x16 on 100 nA: the cause of the alternation, and the fix.** chain100n, tt, the same
+  waveforms read around the tap: the alternating part was the cell's interface, not the bank.
+  At the tap WE jumped +1.3 mV on one window and -1.1 mV on the next, because the PGA's
+  auto-zero had not settled 200 ns after CLK's falling edge (XP - XN still 3 to 5 mV from a
+  0.37 V read, the N-side Cin 16 pF carrying that into INN). The control loop senses WE at full
+  speed, moved RE and the interface IF after the jump, and over the rest of the window Cdl
+  (200 pF) gave -0.37 mV or +0.22 mV of IF against a steady WE: -19 nA and +11 nA into the
+  bank, so each read depended on the one before. Fix: on the 100 nA and 1 nA ranges REF falls
+  and the taps close about 1.7 us after the falling edge at tt (phasegen: a second RC delay of c9,
+  selected when R10U is low); the 10 uA range (x2, 625 ns half period) keeps 200 ns. Windows
+  no longer alternate; x16 reads -1.88 % (tt), -7.04 % (ss_cold), +2.09 % (ff_hot), x2 within
+  1.3 % (signoff sim of chain100n with the schematic int_core). What is left at ss_cold: after
+  the taps close, XN still drifts 1.4 to 2.7 mV over the window (the PGA's output common mode,
+  slow there), and INN sits Iw * Zin off (about 35 kOhm at x16, the tap's 16 pF loading OUTP), so
+  the N-side plate takes Cin times a current-dependent voltage from INN every period.
+
+- **x16 on 100 nA at ss_cold and ff_hot, and leak16: the N tap's 16 pF.** chain100n with the later
+  taps: -1.87 % (tt), -8.3 % (ss_cold), +3.9 % (ff_hot), output offset -89 mV at tt; leak16 at
+  ff_hot 9.7 to 128 pA over 6 samples. Every tapped N-side plate moves from VREFR to INN each
+  period and takes Cn * (V(INN) - VREFR) from the summing node, which the bank reads; at x16
+  that voltage (the integrator's offset and Iw * Zin, about 35 kOhm at x16) came through 16 pF,
+  four times the bank. Fix: the x8 and x16 sections of the N side never tap (their bottom
+  plates stay on VREFR), so 4 pF taps at x8 and x16: -2.89 / -4.4 / -2.45 %, offset -27 mV at
+  tt, leak16 2.0 to 34 pA (signoff sim, extracted int_core). Tapping 2 pF gave -3.14 % at tt
+  and -4.06 % at ss_cold: part of the x16 error does not depend on the tap (open).
+- **The second window after a step on 100 nA read +5 % (step bench, tt).** The step bench's
+  waveforms: 10 to 20 ns after every falling edge WE spiked +7 mV (at -40 nA) or -9 mV (at
+  +40 nA) for about 50 ns. It was the integrator's SC-CMFB: its Cs (5 pF a side) was shared with
+  Cc in CMB (CLK low), at mid-window, when OUTP sat half a window's swing from VCMR, so the share
+  kicked the outputs differentially; the control loop, which senses WE at full speed, moved the
+  interface after each spike by an amount that depends on Iw, and Cdl carried that into the
+  windows after a step. With the integrator's Cs never shared (a trial on a copy) the second
+  window read +0.99 %. Fix: phasegen gives the integrator its own phases, CMBI (share) from the
+  end of the preset to about 30 ns after the make, while OUTP and OUTN are at VCMR, and CMAI
+  (refresh) for the rest of CLK high; the PGA keeps CMA and CMB. step, 100 nA, tt: +0.98 %
+  (first window -5.2 %); chain10u at tt -1.00 % (-1.06 % before). A first version refreshed in
+  CMB and left the step deck's operating point unfound (the other decks found theirs); with
+  both phases off while the clock is stopped low it is found again. A one-gate gap between the
+  share's end and the refresh's start overlapped (0.2 of VDD^2 in the phasegen bench): two
+  unit delays now.
+- **noise1n lost its operating point once phasegen had a fourth RC delay.** noise1n, tt and
+  ss_cold (run of the merged tree): "a switch level is not in phi1": the taps were off because
+  the tap delay's capacitor node sat at 2.70 V with the supply at 1.8 V, the false operating
+  point that res_xhigh_po can give (tools notes). Fix: every phasegen delay uses res_high_po
+  (lengths scaled about 6x down, larger gate capacitors for the two long delays); noise1n finds
+  its state at tt again, and the phasegen rows hold at tt, ss_cold and ff_hot.
+- **CI time with the drawn core and the new benches.** The merged tree's run took 328 bench
+  minutes while other simulations shared the machine (test100n 28 min a corner against 15 on an
+  idle one). Fix: the test decks read four windows (on, off, off, on) instead of eight, which
+  R14 asks for and which cancels a linear drift; test10u reads windows 10 to 13 instead of 6 to
+  13 (no saving: at ff_hot the test copy's reads in windows 6 to 9 were off by up to 18 mV);
+  test100n and test1n end four windows earlier.
+
+## Layout (int_core)
+
+- **int_core's first layout failed Magic's latch-up rules (LU.2: 63, LU.3: 49 places).** Taps
+  only in the guard rings left the middle of the 180 um sink rows and 150 um unit rows more than
+  15 um from a tap. Fix: a tap bar under every row, joined to its ring at both ends.
+- **The MIM top-plate islands sat 0.8 um from the bottom plates (capm.2b_a, capm.11).** Unrelated
+  met3 must keep 1.2 um from a bottom plate and 1.34 um from capm. Fix: top plates leave on met4,
+  with any met3 island 1.34 um clear of capm (the final floorplan has no island at all).
+- **Extracted int_core broke two benches.** noise1n's .nodeset named int_core's inner nets
+  hierarchically (xro.xint.xota.fp), which the flat extraction names xota_fp: ngspice stopped on a
+  .nodeset syntax error; fix: the flat names. stabint's CMFB-loop cases instantiate int_core's
+  sub-blocks, which the extraction does not have (unknown subckt int_core_ota); fix: `make layout`
+  writes them (cells/int_core.spice less its top) to build/cells/int_core_parts.spice, which
+  signoff/fathomreadout.toml includes.
