@@ -3,9 +3,10 @@ fathomreadout: design review table
 
 Every finding of the reviews of the design (R1 to R19) and the project's own review cases,
 each with its fix, the test or run that shows it, and its result now. Figures are from the
-schematic (no block is drawn yet), from ``signoff sim`` runs of the benches named at the
-corner named, on the design of the commit that carries this table, unless a line names the CI
-run of the README. Unmet rows stand in ``signoff/pending``.
+schematic of every block but int_core, which every bench that includes it simulates extracted
+from its drawn layout (C only), from ``signoff sim`` runs of the benches named at the corner
+named, on the design of the commit that carries this table, unless a line names the CI run of
+the README. Unmet rows stand in ``signoff/pending``.
 
 Review of the plan (R1 to R9)
 -----------------------------
@@ -32,7 +33,7 @@ Review of the plan (R1 to R9)
 
 - Fix: phasegen: auto-zero closes and settles before the taps connect; the taps leave before the plates move to the references (cells/phasegen.spice).
 - Test: chain100n at x2 and x16 at every corner; the phasegen bench checks the order and the auto-zero time before the taps (az_before_tap_ns).
-- Result now: The architecture's order left the PGA's bottom plates floating on the tap node while the auto-zero restored the virtual grounds, so the tap still moved Cin times their phi2 excursion into INN (x16 windows alternated +-1.1 V). Fix: the plates stay on their references until the auto-zero has settled, then the taps close (phasegen: REF off about 200 ns and taps on about 214 ns after the falling edge at tt). chain100n x2 on steady windows: -1.20 % (tt), -1.55 % (ss_cold), -1.49 % (ff_hot); x16: -66 % (tt), -43 % (ss_cold), -92 % (ff_hot), open (CI run of 8a16440).
+- Result now: The architecture's order left the PGA's bottom plates floating on the tap node while the auto-zero restored the virtual grounds; the plates now stay on their references until the auto-zero has settled. At x16 200 ns was not enough (XP - XN still 3 to 5 mV from a full-scale read when the taps closed): on the 100 nA and 1 nA ranges REF falls 1.4 to 2.1 us after CLK's falling edge (10 uA range: about 190 ns). The N tap also took Cn * (V(INN) - VREFR) from INN each period, 16 pF at x16: its x8 and x16 sections no longer tap (4 pF tapped at x8 and x16). chain100n: see the README's table (@CHAIN100N@).
 
 **R5. The injector fired inside the gap between the sample and the swap.**
 
@@ -60,9 +61,9 @@ Review of the plan (R1 to R9)
 
 **R9. The CI run was not shown to fit 30 minutes.**
 
-- Fix: 1 kHz decks start close to their operating point and read within six periods; pstat is nine DC points a sample; faults aim at short benches.
+- Fix: 1 kHz decks start close to their operating point and read within six periods; pstat is nine DC points a sample; faults aim at short benches; phasegen's slow phases are single RC delays; the test decks read four windows (on, off, off, on).
 - Test: .ci/run prints its wall time and the slowest benches.
-- Result now: .ci/run prints its wall time and the slowest runs: 33 min on 8 cores and 195 CPU-minutes in bench runs (CI run of 8a16440), under the 200 CPU-minute budget with little margin; the three test benches take 36 of them at each corner.
+- Result now: @CITIME@
 
 
 Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R18), the trial
@@ -72,14 +73,13 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 **R10. The make stepped INN by the outgoing window's swing, and the loop chased it.**
 
 - Fix: OUTP and OUTN preset to VCMR between the break and the make (int_banks, PRE from
-  phasegen, released three gates before the make); reads on windows in steady state; the
-  low-passed WE sense (R15) is withdrawn for now.
+  phasegen, released three gates before the make); reads on windows in steady state. The
+  integrator's SC-CMFB shares its Cs with Cc only from the preset to about 30 ns after the make
+  (CMBI), while OUTP and OUTN sit at VCMR: shared at mid-window it kicked WE by 7 to 9 mV every
+  period, and the loop carried that into the reads after a step (doc/failures.md).
 - Test: chain100n prints INN's step at the make at 80 nA and the swap; phasegen checks PRE
-  between break and make.
-- Result now: INN stepped 5.9 mV at the make at 80 nA (chain100n, tt, with the redesigned
-  ctrl_amp; 55 mV before); the README's run has the figure with the present one; preset 0.9 ns
-  at tt, 1.35 ns at ss_cold, 0.70 ns at ff_hot. The step row (second window after a step) is
-  not built (signoff/pending: step-row).
+  between break and make and that the share never overlaps the refresh; the step bench.
+- Result now: @R10@
 
 **R11. The 1 nA range starved the control amplifier.**
 
@@ -109,12 +109,10 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 
 **R14. The test-mode benches read one window each, right after reset.**
 
-- Fix: eight reads after the settling windows, on, off, off, on, off, on, on, off, averaged.
+- Fix: four reads after the settling windows, on, off, off, on, averaged (eight before; four
+  cancel a linear drift and cost less CI time); test10u reads windows 10 to 13.
 - Test: test10u, test100n, test1n at every corner.
-- Result now (CI run of 8a16440, tt / ss_cold / ff_hot): test10u +1.96 / +2.52 / -17.7 %
-  (at ff_hot the first four reads of the test copy are not settled: -39.7 % on them, +4.6 % on
-  the last four), test100n +1.11 / +1.25 / +1.32 %, test1n +0.31 / +0.38 / +0.53 % (met).
-  Open for 10 uA and 100 nA.
+- Result now: @R14@
 
 **R15. With pairs biased for noise the WE-sense loop lost its margin.**
 
@@ -137,9 +135,10 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 limit.**
 
 - Fix: the potentiostat at 12.5 uA a device (tried, withdrawn: R11); the step row judges the
-  second window.
-- Test: noise1n with each block's share; the step bench.
-- Result now: open; the step bench is not built (signoff/pending: step-row).
+  second window (benches/step.sp: -40 to +40 nA on 100 nA and -0.4 to +0.4 nA on 1 nA, both
+  at x2, against the settled reading).
+- Test: noise1n with each block's share; the step bench (rows step_100n, step_1n).
+- Result now: @R17@
 
 **R18. WE sits Iw*Zin off, not Iw/gm.**
 
@@ -186,9 +185,11 @@ at x16 on the 1 nA range (Cin = 16 pF) 2 mV is 32 fC per 1 ms, 32 pA against the
 leakage limit, and the leak row, at x2 and with no mismatch, does not see it.
 
 In the design: the VREFR buffer's own offset is now small (systematic 0.03 mV, sigma 0.72 mV
-over 30 samples at tt, bias_tb); the integrator's input offset stays in the difference. The
-leakage bench at x16 with mismatch samples and the auto-zero of VREFR against INN are not built
-yet. Status: still open, listed in ``signoff/pending`` (leak16).
+over 30 samples at tt, bias_tb); the integrator's input offset stays in the difference. The x8
+and x16 sections of the N side no longer tap (4 pF tapped at x8 and x16 instead of 8 and 16).
+benches/leak16.sp runs the leakage bench at x16 over 6 mismatch samples at ff_hot (row leak16).
+Result: @LEAK16@. The auto-zero of VREFR against INN is not built. Status: open, listed in
+``signoff/pending`` (leak16).
 
 3. DVALID marked the moment the PGA output is about to be destroyed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -212,5 +213,5 @@ buffers this alone can exceed the 0.1 fC budgeted.
 In the design: ``benches/noise1n.sp`` also runs .noise in the bank-reset and phi2 states and
 refers their sampled noise to the input through Cint, added by root-sum-square
 (``tools/readout_meas.py``). The sampled terms it adds are small (0.37 fC from the reset,
-0.55 fC in phi2, at tt); the estimate, 2.45 pA at tt, misses the limit through the
-integrating-state term, 2.34 fC (``signoff/pending``). Status: fixed in the bench; the row is open.
+0.55 fC in phi2, at tt); the estimate misses the limit through the integrating-state term
+(README's table, ``signoff/pending``). Status: fixed in the bench; the row is open.
