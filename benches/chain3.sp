@@ -57,6 +57,7 @@ BNULLIM nnullm 0 I = {nullg}*(v(IFM) - v(WEM))
 CNULLM nnullm 0 1n
 RNULLM nnullm 0 1e15 noisy=0
 BNULLVM vnullm_s 0 V = v(nnullm)
+.ic v(nnullm)=0
 IIBIASM 0 IBIASM 2u
 XM WEM REM CEM VSETM VREFLM VREFHM IBIASM VOUTPM VOUTNM CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout

@@ -5,13 +5,17 @@ noise1n: input-referred noise on the 1 nA range (an estimate from .noise and kT/
 * The whole analog top (cells/readout.spice) with the Randles bench cell, its resistors
 * noiseless (rnoisy=0: the row excludes the cell's resistor noise), the control loop closed,
 * on the 1 nA range: fs = 1 kHz, bank C4 = 4 pF online, PGA x2 (Cin 2 pF, Cf 1 pF a side),
-* R1N high (band-limit load on the integrator outputs; ctrl_amp does not use it), R10U
+* R1N high (band-limit load on the integrator outputs; ctrl_amp's WE-sense pair out, the
+* control loop servoes RE alone), R10U
 * low (each bank's 46 pF hangs from its top plate to VCMR). The sequencer's levels and CLK are
 * DC bench sources; two switch states are solved in turn (alter, then a new operating point):
 *   state 1, CLK low, taps on (phi1): bank A online and integrating, PGA auto-zeroing with its
 *     Cin on bank A's Kelvin taps, bank B in reset on VREFR (top) and VCMR (bottom).
 *     Run A: output V(bank A bottom) - V(bank A top): the post script weights its PSD by
-*       |2 sin(pi f T)|^2 (correlated double sampling over one period) -> q_int.
+*       |2 sin(pi f T)|^2 (correlated double sampling over one period) -> q_int. Run A is
+*       repeated with every source's own spectrum (coarser grid), which the post script splits
+*       by block: integrator core, control amplifier, RE buffer, the VSET/VREFL/VREFH sources,
+*       bias, PGA, banks, the rest (q_int_BLOCK_fc).
 *     Run B: output V(bank B bottom) - V(bank B top), just before B leaves reset: what the
 *       buffers and switches freeze on it, the whole band -> q_reset (kT/C and buffer excess).
 *   state 3, CLK high (phi2): bank A online (the banks are alike), bank B in reset, PGA bottom
@@ -25,8 +29,10 @@ noise1n: input-referred noise on the 1 nA range (an estimate from .noise and kT/
 * the auto-zero's cancellation of the PGA OTA's 1/f noise in phi2 (counted whole,
 * conservative); noise folded by the switching other than the sampled terms above.
 *
-* Sweep: 0.1 Hz (1/f before the first CDS null) to 10 GHz (the reset switches' and bank
-* switches' noise across 4 pF rolls off near 1 GHz), 100 points a decade. The CDS weight's
+* Sweep: 0.1 Hz (1/f before the first CDS null; the post script prints it as f_low_hz, the
+* lowest frequency integrated: through Rct a 1/f noise adds charge down to it) to 10 GHz (the
+* reset switches' and bank switches' noise across 4 pF rolls off near 1 GHz), 100 points a
+* decade. The CDS weight's
 * nulls at k/T are narrower than the grid above a few kHz, so the post script integrates the
 * weight exactly over each segment of a piecewise-linear PSD (no sampling of the nulls); it
 * checks the grid by repeating every integral on every other point (50 a decade) and checks
@@ -94,9 +100,9 @@ RLI XRO.XPG.INJ_D 0 1k noisy=0
 + v(xro.xpota.xcore.fp)=0.295 v(xro.xpota.xcore.fn)=0.295 v(xro.xpota.xcore.tail)={vdd-0.515}
 + v(xro.xpota.xcore.tpp)={vdd-0.25} v(xro.xpota.xcore.tpn)={vdd-0.25}
 + v(xro.xpota.xcore.vbnc)=0.976 v(xro.xpota.xcore.vbp)=0.680 v(xro.xpota.xcore.vbpc)=0.339
-+ v(xro.xctrl.y)=0.530 v(xro.xctrl.d1)=0.364 v(xro.xctrl.t1)=0.852 v(xro.xctrl.t2)=0.850
-+ v(xro.xctrl.cz1)=0.530 v(xro.xctrl.cz2)=0.530 v(xro.xreb.y)=0.533 v(xro.xreb.d1)=0.605
-+ v(xro.xreb.t)=1.054
++ v(xro.xctrl.y)=0.552 v(xro.xctrl.d1a)=0.555 v(xro.xctrl.d1b)=0 v(xro.xctrl.t1)=0.875
++ v(xro.xctrl.t2)=0.871 v(xro.xctrl.cz1)=0.552 v(xro.xctrl.innf)=0.40 v(xro.xctrl.y2)=0.007
++ v(xro.xctrl.d2)=0.007 v(xro.xreb.y)=0.551 v(xro.xreb.d1)=0.555 v(xro.xreb.t)=0.875
 
 .control
 set noaskquit
@@ -157,6 +163,14 @@ let npts = length(frequency)
 let psd = onoise_spectrum*onoise_spectrum
 wrdata noise1n_int.txt psd
 echo "npts_int = $&npts"
+* run A again with each noise source's own output spectrum, 10 points a decade: the post script
+* weights them as q_int and sums them by block (the blocks' shares of q_int); binary raw file
+noise v(xro.xbank.xa.bx, xro.ta) vnin dec 10 0.1 10g 1
+setplot previous
+let npts = length(frequency)
+set filetype=binary
+write noise1n_int_src.raw
+echo "npts_src = $&npts"
 * run B: bank B's plates at the end of its reset
 noise v(xro.xbank.xb.bx, xro.tb) vnin dec 100 0.1 10g
 setplot previous

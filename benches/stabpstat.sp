@@ -1,16 +1,24 @@
 * stabpstat: phase margin of the potentiostat control loop (ctrl_amp, bench cell, re_buf behind
-* RE's 10 kOhm, the DDA's WE path), worst over R1N low/high and E = -100, 0, +430 mV.
+* RE's 10 kOhm) in both input modes, and the loop's input noise referred to RE - WE.
 *
 * Loop broken at CE (ctrl_amp's output) with a Tian double-injection probe (series voltage source
 * Vi, current source Ii into the driver side), the same measurement code as stab_check.sp.
+* Input modes: WE sense on (R1N low, the 10 uA and 100 nA ranges) and off (R1N high, 1 nA).
+* WE is held by a stand-in for the integrator's input impedance, Zin = (CL + Cint)/(Cint*Gm)
+* up to Gm/(2 pi CL) and the series Cint, CL above it (R15, R18): 0 (ideal), 2.8 kOhm || 32 pF
+* and 5 kOhm || 18 pF (10 uA range), 36 kOhm || 2.5 pF (100 nA at x16); 0 and 110 kOhm || 4 pF
+* (1 nA, 80 pF band-limit load) with the WE sense off. Each at E = -100, 0, +430 mV; the worst
+* margin of each mode and of all is printed.
+* Noise: .noise with the loop closed, WE ideal, the cell's resistors noiseless, VSET and VREFL
+* through their 100 Ohm (counted): V(RE) - V(WE) at 10 Hz and 1 kHz, far under the crossover,
+* so the output is the potentiostat's input noise referred to RE - WE.
 * Bench-only: supply, VSET and VREFL sources through 100 Ohm, 2 uA into each IB, the bench cell
-* (plain R and C, it stands for the electrochemical cell), the probe, and the integrator's
-* virtual-ground stand-in (a source at VREFL on WE, the int_core is not built yet).
-.param vrl=0.40 e=0 r1n=0
+* (plain R and C), the probe, the Zin stand-in.
+.param vrl=0.40 e=0 r1n=0 rzin=1 czin=1f
 Vdd vdd 0 {vdd}
 Vrl rl 0 {vrl}
 Rrl rl vrefl 100
-Vset vs 0 {vrl+e}
+Vset vs 0 dc {vrl+e} ac 0
 Rset vs vset 100
 Ibc 0 ibc 2u
 Ibr 0 ibr 2u
@@ -21,20 +29,59 @@ XRB re reb ibr vdd vdd 0 re_buf
 Vi ce cel dc 0 ac 0
 Ii 0 ce dc 0 ac 0
 * bench cell: CE -Rce- solution -Rs- interface -(Rct || Cdl)- WE; RE from the solution via 10 kOhm
-Rce cel sol 1k
-Rs sol itf 1k
-Rct itf we 1Meg
+Rce cel sol 1k noisy=0
+Rs sol itf 1k noisy=0
+Rct itf we 1Meg noisy=0
 Cdl itf we 200p
-Rre sol re 10k
-* integrator's virtual-ground stand-in: WE held at VREFL by a bench source
-Vwe we 0 {vrl}
+Rre sol re 10k noisy=0
+* the integrator's input impedance stand-in: WE held at VREFL through Zin
+Vwe wes 0 {vrl}
+Rzin wes we {rzin} noisy=0
+Czin wes we {czin}
 .control
 set noaskquit
 let pmworst = 1000
+let pmon = 1000
+let pmoff = 1000
 let nbad = 0
-foreach r1nv 0 1
+op
+let ica = -i(vdd)*1e6
+echo "supply current, ctrl_amp and re_buf with the IB inputs: $&ica uA"
+foreach cs 1 2 3 4 5 6
+  if $cs = 1
+    set r1nv = 0
+    set rz = 1
+    set cz = 1e-15
+  end
+  if $cs = 2
+    set r1nv = 0
+    set rz = 2.8e3
+    set cz = 32e-12
+  end
+  if $cs = 3
+    set r1nv = 0
+    set rz = 5e3
+    set cz = 18e-12
+  end
+  if $cs = 4
+    set r1nv = 0
+    set rz = 36e3
+    set cz = 2.5e-12
+  end
+  if $cs = 5
+    set r1nv = 1
+    set rz = 1
+    set cz = 1e-15
+  end
+  if $cs = 6
+    set r1nv = 1
+    set rz = 110e3
+    set cz = 4e-12
+  end
   foreach ev -0.1 0 0.43
     alterparam r1n = $r1nv
+    alterparam rzin = $rz
+    alterparam czin = $cz
     alterparam e = $ev
     reset
     alter @vi[acmag] = 1
@@ -71,12 +118,21 @@ foreach r1nv 0 1
       let k = k + 1
     end
     let a0db = db(tm[0])
-    echo "case R1N $r1nv E $ev: crossings $&nx, margin $&pmw deg at $&fcw Hz, T(1 mHz) $&a0db dB"
+    echo "case R1N $r1nv Zin $rz || $cz E $ev: crossings $&nx, margin $&pmw deg at $&fcw Hz, T(1 mHz) $&a0db dB"
     if nx = 0
       let nbad = nbad + 1
     end
     if pmw < pmworst
       let pmworst = pmw
+    end
+    if $r1nv = 0
+      if pmw < pmon
+        let pmon = pmw
+      end
+    else
+      if pmw < pmoff
+        let pmoff = pmw
+      end
     end
   end
 end
@@ -84,6 +140,33 @@ if nbad > 0
   echo "stabpstat: a case has no unity crossing; no margin printed"
   quit 1
 end
+echo "pm_we_on_deg = $&pmon"
+echo "pm_we_off_deg = $&pmoff"
 echo "pm_deg = $&pmworst"
+* ---------------------------------------------------------------- input noise, RE - WE
+alterparam rzin = 1
+alterparam czin = 1e-15
+alterparam e = 0
+foreach r1nv 1 0
+  alterparam r1n = $r1nv
+  reset
+  noise v(re, we) vset dec 10 1 100k
+  setplot previous
+  let f10 = frequency[10]
+  let f1k = frequency[30]
+  if abs(f10/10 - 1) > 1e-3 | abs(f1k/1000 - 1) > 1e-3
+    echo "stabpstat: noise grid is not at 10 Hz and 1 kHz"
+    quit 1
+  end
+  let en10 = onoise_spectrum[10]*1e9
+  let en1k = onoise_spectrum[30]*1e9
+  if $r1nv = 1
+    echo "en_off_10hz_nv = $&en10"
+    echo "en_off_1khz_nv = $&en1k"
+  else
+    echo "en_on_10hz_nv = $&en10"
+    echo "en_on_1khz_nv = $&en1k"
+  end
+end
 .endc
 .end

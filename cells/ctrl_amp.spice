@@ -1,61 +1,61 @@
-* ctrl_amp: control amplifier of the potentiostat, two-stage Miller, differential-difference input.
-* Ports (doc/blocks.md): VSET REB INN VREFL CE IB EN R1N VDD VSS
-*
-* CE = A * ((VSET - REB) + (INN - VREFL)): pair 1 (VSET +, REB -), pair 2 (INN +, VREFL -); each
-* pair sits near zero differential input whatever E = VSET - VREFL. The "+" devices (VSET, INN)
-* drain into the gain node Y, the "-" devices (REB, VREFL) into the mirror diode D1; the NMOS
-* common-source second stage inverts, so VSET up -> CE up, REB up -> CE down.
-* Tails 0.5 uA per pair (gm about 7 uS per device), Cc 20 pF -> loop crossover about 50 kHz,
-* under the cell's Cdl pole (2 kOhm x 200 pF, 400 kHz), on every range: one compensation, no
-* switching on R1N (R11). Switching the tails on R1N moved pair 2's tail node, whose 1000 um2
-* gate kicked INN by 45 mV at the change to the 1 nA range; the integrator then saturated and
-* the cell's Cdl took the slow loop's error (chain3: -10.9 % on 1 nA). The R1N port is kept for
-* the top's wiring and not used.
-* The pairs' "-" drains reach the mirror diode through RD1 (0.5 uA x about 130 kOhm), so that
-* they sit at the level of Y (the output NMOS's Vgs at 30 uA) and both halves of each pair see
-* the same Vds: without it Y sat 63 mV over D1 and the DDA had 1.2 mV of systematic offset.
-* EN low: tails, the PMOS bias line and the output stage off, Y pulled to VSS: CE high-Z.
-* Current: 2 (IB diode) + 2 (PMOS bias) + 1 (pairs) + 30 (output) = 35 uA.
+* ctrl_amp: control amplifier of the potentiostat, two-stage Miller with a differential-difference
+* input, CE = A * ((VSET - REB) + (INNF - VREFL)), INNF being INN through a 4.6 kHz low-pass.
 .subckt ctrl_amp VSET REB INN VREFL CE IB EN R1N VDD VSS
 * ---------------------------------------------------------------- local inverters
-XMEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; logic level: small
+XMEI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; logic level: minimum
+XMRI1 R1NB R1N VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; logic level: small
+XMRI2 R1NB R1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; logic level: minimum
 * ---------------------------------------------------------------- bias
-* IB: 2 uA into the NMOS-lvt diode (unit cell W=8 L=4, as in bias)
-XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* PMOS bias line VP: 2 uA through a PMOS-lvt unit diode; MNEN cuts it when EN low, MPEN pulls VP up
-XMNM NM IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNEN VP EN NM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPEN VP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; IB diode (2 uA), the unit cell of bias
+XMNM NM IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 uA into the PMOS diode, same unit
+XMNEN VP EN NM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; EN low cuts the PMOS bias line; a few mV at 2 uA
+XMPD VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; PMOS diode VP, W/L 8: low overdrive, so the tails keep headroom
+XMPEN VP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; EN low: VP to VDD, tails and output source off; small
 CwVP VP VDD 50f $ estimated wire load
 * ---------------------------------------------------------------- pair 1 (VSET +, REB -)
-* tail 0.5 uA: 0.05 uA (W/L 1/20 of the unit's 2) plus 0.45 uA (W/L 0.45), both from VP
-XMT1A T1 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1B T1 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
-* 1000 um2 PMOS-lvt each (sigma(Vos) target 1.5 mV; W/L 40 for weak inversion and headroom at 0.95 V)
-XM1A Y VSET T1 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
-XM1B D1R REB T1 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
-* ---------------------------------------------------------------- pair 2 (INN +, VREFL -)
-XMT2A T2 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2B T2 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 ad=0.52 as=0.52 pd=4.18 ps=4.18
-XM2A Y INN T2 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
-XM2B D1R VREFL T2 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=5 ad=58 as=58 pd=400.58 ps=400.58
-* ---------------------------------------------------------------- mirror load, NMOS-lvt 100 um2 (matching)
-* RD1: res_high_po 116 um (about 130 kOhm): D1R 65 mV over D1, level with Y at tt (pstat op)
-XRD1 D1R D1 VSS sky130_fd_pr__res_high_po_0p35 l=116
-XMM1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM2 Y D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* EN low: Y to VSS (output NMOS off)
-XMYOFF Y ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT1 T1 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=4 ad=116 as=116 pd=800.58 ps=800.58  ; tail, W/L 100 of the diode's 8 (27.6 uA at tt); the twin of XMT2, L=4 so the tails stay equal while VSET moves T1 (equal gm in both pairs: the WE sense cancels WE's offset)
+XM1A YP1 VSET T1 T1 sky130_fd_pr__pfet_01v8_lvt W=400 L=2.5 ad=116 as=116 pd=800.58 ps=800.58  ; 1000 um2 for 1/f and offset; W/L 160: moderate-weak inversion (0.23 mS), low Vsg for headroom at both ends of VSET; well on the source
+XM1B D1A REB T1 T1 sky130_fd_pr__pfet_01v8_lvt W=400 L=2.5 ad=116 as=116 pd=800.58 ps=800.58  ; as XM1A
+* ---------------------------------------------------------------- pair 2 (INNF +, VREFL -)
+* Its tail is never switched: R1N high steers its two drain currents from Y and D1B to VSS, so the
+* pair leaves the loop while its tail, sources and gates stay where they are.
+XMT2 T2 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=4 ad=116 as=116 pd=800.58 ps=800.58  ; as XMT1, nothing in series (a drop there lowered this pair's gm)
+XM2A Y2 INNF T2 T2 sky130_fd_pr__pfet_01v8_lvt W=400 L=2.5 ad=116 as=116 pd=800.58 ps=800.58  ; as XM1A
+XM2B D2 VREFL T2 T2 sky130_fd_pr__pfet_01v8_lvt W=400 L=2.5 ad=116 as=116 pd=800.58 ps=800.58  ; as XM1A
+XMSY Y2 R1NB YP2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair 2 into Y (R1N low): a few mV in the drain, outside the gm
+XMSD D2 R1NB D1B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair 2 into its mirror (R1N low), the twin of XMSY
+XMOY Y2 R1N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; R1N high: the current to VSS; as XMSY
+XMOD D2 R1N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; R1N high: the current to VSS; as XMSY
+* WE sense low-pass (R15): RF into CF. R1N high opens RF's far end, so that RF's noise no longer
+* reaches INN through CF (its kT/C, 0.4 fC, would land in every 1 nA window), and holds CF on
+* VREFL, near INN, for the return.
+XRF INN WF VSS sky130_fd_pr__res_high_po_0p35 l=860  ; 0.86 MOhm with CF: 4.6 kHz; high_po (a DC path); INN sees only its end
+XMSF WF R1NB INNF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; carries no DC current: minimum, for little charge into INN
+XMSR INNF R1N VREFL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; holds CF on VREFL: minimum
+XCF INNF VSS sky130_fd_pr__cap_mim_m3_1 W=141 L=141  ; 40 pF: with RF, 4.6 kHz
+* ---------------------------------------------------------------- mirror loads
+* One mirror a pair, summed at Y: pair 1's keeps its current and level whether pair 2 is in or out.
+XMM1A D1A D1A S1A VSS sky130_fd_pr__nfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; W/L 120: low Vgs (D1A 0.50 V at tt), so VSET may go to 0.30 V at ff 70 C; 480 um2 (1/f, offset)
+XMM2A Y D1A S2A VSS sky130_fd_pr__nfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; as XMM1A
+XRM1A S1A VSS VSS sky130_fd_pr__res_high_po_2p85 l=42  ; 4.9 kOhm, 68 mV: cuts the mirror's 1/f and Vt mismatch by 1 + gm*R = 2.6, and leaves headroom; 2.85 um wide for matching
+XRM2A S2A VSS VSS sky130_fd_pr__res_high_po_2p85 l=41.8  ; as XRM1A, 0.5 % less: the output's Vds is RY's drop under the diode's (its lower current: 0.26 mV of offset without)
+XMM1B D1B D1B S1B VSS sky130_fd_pr__nfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; as XMM1A
+XMM2B Y D1B S2B VSS sky130_fd_pr__nfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; as XMM1A
+XRM1B S1B VSS VSS sky130_fd_pr__res_high_po_2p85 l=42  ; as XRM1A
+XRM2B S2B VSS VSS sky130_fd_pr__res_high_po_2p85 l=41.8  ; as XRM2A
+* The "+" drains reach Y through RY1, RY2, copies of the degeneration at the same current: with
+* XMN2 at the mirror's current density, both halves of each pair sit at D1's level at every corner.
+XRY1 YP1 Y VSS sky130_fd_pr__res_high_po_2p85 l=42  ; as XRM1A
+XRY2 YP2 Y VSS sky130_fd_pr__res_high_po_2p85 l=42  ; as XRM1A
+XMYOFF Y ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; EN low: Y to VSS (output NMOS off); weak
 CwY Y VSS 30f $ estimated wire load
 * ---------------------------------------------------------------- second stage
-* NMOS-lvt common source, 30 uA from a PMOS-lvt source (W/L 30 = 15 units): sinks or sources
-* +-10 uA + E/Rct with margin; gm2 about 0.5 mS (output pole over the cell's 200 pF)
-XMN2 CE Y VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2 CE VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* Miller capacitor 20 pF (MIM 100 x 100 um) with a nulling resistor (3.4 kOhm, about 1/gm2)
-XCC1 CZ1 CE sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XRZ1 Y CZ1 VSS sky130_fd_pr__res_high_po_0p35 l=2
+XMN2 CE Y VSS VSS sky130_fd_pr__nfet_01v8_lvt W=364 L=2 ad=105.56 as=105.56 pd=728.58 ps=728.58  ; W/L 182 at 34 uA: the mirror's Vgs (its body effect included), so Y tracks D1 less RY's drop; weak inversion, 0.78 mS: Y moves +12 and -16 mV when CE sinks and sources 10 uA
+XMP2 CE VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; 34 uA (W/L 120, 15 diodes): sinks or sources 10 uA + E/Rct with margin
+* One compensation on every range: Miller 50 pF with a nulling resistor whose zero gives back
+* the lag of the cell's Cdl pole-zero pair and of re_buf (stabpstat: 68 deg or more, both modes).
+XCC1 CZ1 CE sky130_fd_pr__cap_mim_m3_1 W=158 L=158  ; 50 pF: crossover 0.4 MHz with the cell
+XRZ1 Y CZ1 VSS sky130_fd_pr__res_high_po_0p35 l=5  ; 5.9 kOhm (longer crossed again near 5 MHz with a high Zin, shorter lost margin at ff)
 CwCE CE VSS 100f $ estimated wire load
 .ends ctrl_amp

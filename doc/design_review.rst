@@ -73,7 +73,7 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 
 - Fix: OUTP and OUTN preset to VCMR between the break and the make (int_banks, PRE from
   phasegen, released three gates before the make); reads on windows in steady state; the
-  low-passed WE sense (R15) is withdrawn for now.
+  WE sense passes a 4.6 kHz low-pass inside ctrl_amp (R15).
 - Test: chain100n prints INN's step at the make at 80 nA and the swap; phasegen checks PRE
   between break and make.
 - Result now: INN stepped 5.9 mV at the make at 80 nA (chain100n, tt, with the redesigned
@@ -83,15 +83,20 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 
 **R11. The 1 nA range starved the control amplifier.**
 
-- Fix (tried): ctrl_amp and re_buf at 12.5 uA a device, degenerated mirrors, one compensation;
-  on R1N the WE-sense pair's tail off (commit 14233da). It gave noise1n 2.45 pA at tt (15.2 pA
-  before) and 28 nV/rtHz at 1 kHz, but pstat missed its row (-19.3 / +17.0 mV at 3 sigma), so
-  the first circuit's ctrl_amp and re_buf are back (doc/failures.md).
-- Test: noise1n with the loop closed.
-- Result now: open for noise. The first circuit's ctrl_amp now keeps one compensation on every
-  range: its R1N switching (tails down tenfold, 60 pF more Miller) moved pair 2's tail and
-  kicked INN by 45 mV at the change to the 1 nA range, which saturated the integrator (chain3,
-  1 nA: -10.9 % at tt). noise1n with it: see the README's table.
+- Fix: ctrl_amp and re_buf at about 14 uA per 1000 um2 PMOS-lvt input device, degenerated
+  mirrors, one compensation on every range, no bias switching; on R1N the WE-sense pair's drain
+  currents are steered to VSS (its tail stays on) and the loop servoes REB to VSET alone. A
+  first try (commit 14233da) switched pair 2's tail through a series switch, whose 11 mV drop
+  gave pair 2 about 17 % less gm than pair 1, so the WE sense cancelled only part of WE's
+  Iw-proportional offset (pstat: 0.43 mV/uA); with equal tails and nothing in series about
+  0.04 mV/uA is left (pstat, nominal, tt).
+- Test: noise1n with the loop closed, each block's share printed.
+- Result now (signoff sim, schematic): noise1n 2.51 / 2.53 / 2.41 pA (tt / ss_cold / ff_hot),
+  16.5 pA in the CI run of 8a16440; still over 1 pA: q_int 2.40 fC at tt, of which the
+  integrator core 1.87 fC (the 1/f of its NMOS sinks and input pair, which the loop no longer
+  cancels once the WE sense is off), ctrl_amp 1.03 and re_buf 1.03 fC (the 1/f of the 1000 um2
+  input devices). chain3 at tt with it: -1.65 % worst (10 uA -1.65, 100 nA -0.97, 1 nA
+  +0.75 %).
 
 **R12. The CM keepers left ss_cold without an operating point.**
 
@@ -118,12 +123,12 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 
 **R15. With pairs biased for noise the WE-sense loop lost its margin.**
 
-- Fix (tried): a 0.8 MOhm / 40 pF low-pass (5 kHz) on the WE sense inside ctrl_amp; stabpstat
-  read 65.8 / 65.5 deg (sense on / off) at tt, 70.2 / 70.0 at ss_cold, 58.7 / 58.4 at ff_hot
-  with it. Withdrawn with the rest of the redesign (R11).
-- Test: stabpstat in both input modes at every corner.
-- Result now: open; the first circuit's ctrl_amp (full-speed WE sense, one compensation on
-  every range) is in the design.
+- Fix: a 0.86 MOhm / 40 pF low-pass (4.6 kHz) on the WE sense inside ctrl_amp, one Miller
+  compensation (50 pF, 5.9 kOhm) on every range.
+- Test: stabpstat in both input modes at every corner, with the integrator's input impedance
+  stand-ins.
+- Result now (signoff sim, schematic): 77.2 / 77.2 deg (sense on / off) at tt, 83.2 / 83.3 at
+  ss_cold, 68.7 / 68.5 at ff_hot; stabrebuf 97.8 / 106.0 / 85.0 deg.
 
 **R16. A gate-sensed keeper of weak-inversion pairs would saturate at full scale.**
 
@@ -136,17 +141,23 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 **R17. The 1 nA noise budget did not close; a first-window step row contradicted the band
 limit.**
 
-- Fix: the potentiostat at 12.5 uA a device (tried, withdrawn: R11); the step row judges the
-  second window.
-- Test: noise1n with each block's share; the step bench.
-- Result now: open; the step bench is not built (signoff/pending: step-row).
+- Fix: the potentiostat at about 14 uA per input device (R11); the step row judges the second
+  window.
+- Test: noise1n with each block's share (q_int_BLOCK_fc, integrated from f_low_hz = 0.1 Hz);
+  the step bench.
+- Result now: noise1n open at 2.5 pA (R11 gives the shares); stabpstat reads 216 nV/rtHz at
+  10 Hz and 30 nV/rtHz at 1 kHz referred to RE - WE with the sense off (tt), the kit's PMOS-lvt
+  1/f at 1000 um2, against 15 nV/rtHz and a 10 Hz corner; the step bench is not built
+  (signoff/pending: step-row).
 
 **R18. WE sits Iw*Zin off, not Iw/gm.**
 
-- Fix: the low-passed WE sense on at 100 nA, off on 1 nA (tried with R11, withdrawn).
+- Fix: the low-passed WE sense on at 10 uA and 100 nA, off on 1 nA.
 - Test: pstat at zero and full scale on the 10 uA, 100 nA (x16) and 1 nA ranges.
-- Result now: open; pstat runs the first circuit's nine points on 10 uA. With the redesign the
-  three-range pstat read -19.3 / +17.0 mV at 3 sigma (30 samples, tt).
+- Result now (signoff sim, schematic, tt): -3.79 / +2.63 mV at mean +- 3 sigma over 30 samples
+  (ten points a sample: 10 uA at -FS, 0, +FS and E = -100, +430 mV; 100 nA x16 and 1 nA at
+  +-FS and E = +165 mV); nominal worst -0.66 mV. The first circuit read +9.04 / -8.37 mV on
+  10 uA alone.
 
 **R19. In the whole chain the bank swap was make-before-break.**
 

@@ -460,7 +460,48 @@ def test_noise1n_top_decade_flags_a_short_sweep():
     assert rm.top_decade_fraction(f, rm.psd_segments(f, s)) > 0.5
 
 
-def _write_noise_case(d, spectra, temp="27"):
+def _write_raw(path, names, cols, flags="real"):
+    # a binary raw file as ngspice writes one: header, then point by point all variables
+    import struct
+    npts = len(cols[0])
+    head = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves",
+            f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {npts}",
+            "Variables:"]
+    head += [f"\t{j}\t{n}\tvoltage-density" for j, n in enumerate(names)]
+    with open(path, "wb") as fh:
+        fh.write(("\n".join(head) + "\nBinary:\n").encode("latin-1"))
+        for k in range(npts):
+            fh.write(struct.pack("<%dd" % len(names), *[c[k] for c in cols]))
+
+
+# sources of a per-source noise plot: (vector name, its part's name, block, weight of S_int)
+_SOURCES = (("onoise.m.xro.xint.xota.xmpi0.msky130_fd_pr__pfet_01v8_lvt",
+             "onoise.m.xro.xint.xota.xmpi0.msky130_fd_pr__pfet_01v8_lvt.1overf", "int_core", 0.4),
+            ("onoise.m.xro.xctrl.xm1a.msky130_fd_pr__pfet_01v8_lvt",
+             "onoise.m.xro.xctrl.xm1a.msky130_fd_pr__pfet_01v8_lvt.id", "ctrl_amp", 0.2),
+            ("onoise_r.xro.xctrl.xrm1a.x0.rbody", "onoise_r.xro.xctrl.xrm1a.x0.rbody_thermal",
+             "ctrl_amp", 0.05),
+            ("onoise.m.xro.xreb.xm1.msky130_fd_pr__pfet_01v8_lvt",
+             "onoise.m.xro.xreb.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf", "re_buf", 0.25),
+            ("onoise_rvset", "onoise_rvset_thermal", "sources", 0.06),
+            ("onoise.m.xro.xpg.xm9.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xro.xpg.xm9.msky130_fd_pr__nfet_01v8.id", "other", 0.04))
+
+
+def _src_plot(f, s_int, sources=_SOURCES, part_scale=0.5):
+    # each source's amplitude is sqrt(weight * S_int); its part carries part_scale of it;
+    # the total spectrum is the sources' sum in power
+    whole = sum(x[3] for x in sources)
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    cols = [list(f), [0.0] * len(f), [math.sqrt(whole * x) for x in s_int]]
+    for name, part, _, w in sources:
+        names += [name, part]
+        cols += [[math.sqrt(w * x) for x in s_int],
+                 [part_scale * math.sqrt(w * x) for x in s_int]]
+    return names, cols
+
+
+def _write_noise_case(d, spectra, temp="27", src=True):
     names = {"int": "noise1n_int.txt", "reset": "noise1n_reset.txt", "phi2": "noise1n_phi2.txt"}
     lines = ["cu_pf = 1.0", "fs = 1000", f"temp_c = {temp}"]
     for key, (f, s) in spectra.items():
@@ -468,6 +509,12 @@ def _write_noise_case(d, spectra, temp="27"):
             for x, y in zip(f, s):
                 fh.write(f" {x:.9e}  {y:.9e}\n")
         lines.append(f"npts_{key} = {len(f)}")
+    if src:
+        f, s = spectra["int"]
+        fc, sc = f[::10], s[::10]          # the coarser grid of the per-source run
+        rn, rc = _src_plot(fc, sc)
+        _write_raw(os.path.join(d, "noise1n_int_src.raw"), rn, rc)
+        lines.append(f"npts_src = {len(fc)}")
     with open(os.path.join(d, "run.log"), "w") as fh:
         fh.write("\n".join(lines) + "\n")
 
@@ -482,7 +529,20 @@ def test_noise1n_cli_prints_terms_and_figure(tmp_path):
     _write_noise_case(str(tmp_path), _spectra())
     r = _run_noise_cli(tmp_path)
     assert r.returncode == 0, r.stderr
-    figs = dict(line.split(" = ") for line in r.stdout.strip().splitlines())
+    out = r.stdout.strip().splitlines()
+    assert "ESTIMATE" in out[-1]
+    figs = dict(line.split(" = ") for line in out[:-1])
+    assert float(figs["f_low_hz"]) == pytest.approx(0.1, rel=1e-9)
+    # the blocks' shares split q_int in power, each as its weight in _SOURCES
+    q_int = float(figs["q_int_fc"])
+    weights = {}
+    for _, _, blk, w in _SOURCES:
+        weights[blk] = weights.get(blk, 0.0) + w
+    tot = sum(weights.values())
+    for blk, w in weights.items():
+        assert float(figs[f"q_int_{blk}_fc"]) == pytest.approx(q_int * math.sqrt(w / tot),
+                                                               rel=1e-4)
+    assert float(figs["q_int_bias_fc"]) == 0.0
     for name in ("q_int_fc", "q_reset_ktc_fc", "q_reset_sampled_fc", "q_pga_ktc_fc",
                  "q_phi2_fc", "noise_pa"):
         assert name in figs
@@ -536,3 +596,93 @@ def test_bench_test_one_group_has_no_halves():
                                      drift=(0.002, -0.0003, 0.0))))
     assert f["err_pct"] == pytest.approx(-0.3, abs=1e-9)
     assert "err_half1_pct" not in f and "err_half2_pct" not in f
+
+
+# ------------------------------------------------------------------ noise1n: blocks' shares
+
+def test_read_raw_round_trip_and_broken_files(tmp_path):
+    p = str(tmp_path / "a.raw")
+    _write_raw(p, ["frequency", "onoise_spectrum"], [[1.0, 10.0, 100.0], [3e-9, 2e-9, 1e-9]])
+    names, cols = rm.read_raw(p)
+    assert names == ["frequency", "onoise_spectrum"]
+    assert cols[0] == [1.0, 10.0, 100.0]
+    assert cols[1] == pytest.approx([3e-9, 2e-9, 1e-9], rel=1e-15)
+    # truncated data
+    data = open(p, "rb").read()
+    open(p, "wb").write(data[:-8])
+    with pytest.raises(rm.MeasError):
+        rm.read_raw(p)
+    # a complex plot (an AC run) is not a noise spectrum
+    _write_raw(p, ["frequency", "onoise_spectrum"], [[1.0, 2.0], [1.0, 1.0]], flags="complex")
+    with pytest.raises(rm.MeasError):
+        rm.read_raw(p)
+    with pytest.raises(rm.MeasError):
+        rm.read_raw(str(tmp_path / "missing.raw"))
+    open(p, "wb").write(b"Title: x\nNo. Variables: 2\n")
+    with pytest.raises(rm.MeasError):
+        rm.read_raw(p)
+
+
+def test_noise_source_paths_keeps_totals_and_skips_parts():
+    f = [1.0, 10.0]
+    names, _ = _src_plot(f, [1.0, 1.0])
+    paths = rm.noise_source_paths(names)
+    got = sorted(paths.values())
+    assert got == sorted(["xro.xint.xota.xmpi0", "xro.xctrl.xm1a", "xro.xctrl.xrm1a.x0.rbody",
+                          "xro.xreb.xm1", "rvset", "xro.xpg.xm9"])
+    assert rm.noise_block_of("xro.xctrl.xrm1a.x0.rbody") == "ctrl_amp"
+    assert rm.noise_block_of("rvrefl") == "sources"
+    assert rm.noise_block_of("xro.xint") == "int_core"
+    assert rm.noise_block_of("xro.xintx.m1") == "other"     # a prefix is a whole name
+    assert rm.noise_block_of("xro.xpsc.xs1") == "pga"
+
+
+def test_noise_block_shares_known_answer_and_factor_two():
+    T = 1e-3
+    f = _log_grid(0.1, 1e7, 20)
+    s = [1e-12 / (1 + (x / 1e4) ** 2) for x in f]
+    names, cols = _src_plot(f, s)
+    power, total = rm.noise_block_shares(names, cols, T)
+    whole = sum(w for *_, w in _SOURCES)
+    assert sum(power.values()) == pytest.approx(total, rel=1e-9)
+    assert power["ctrl_amp"] / sum(power.values()) == pytest.approx(0.25 / whole, rel=1e-9)
+    assert power["other"] / sum(power.values()) == pytest.approx(0.04 / whole, rel=1e-9)
+    # twice the amplitude of the RE buffer's source: four times its power
+    src2 = tuple((n, p, b, 4 * w if b == "re_buf" else w) for n, p, b, w in _SOURCES)
+    names2, cols2 = _src_plot(f, s, src2)
+    p2, _ = rm.noise_block_shares(names2, cols2, T)
+    assert p2["re_buf"] == pytest.approx(4 * power["re_buf"], rel=1e-9)
+    assert p2["ctrl_amp"] == pytest.approx(power["ctrl_amp"], rel=1e-9)
+
+
+def test_noise_block_shares_fail_when_sources_do_not_add_up():
+    T = 1e-3
+    f = _log_grid(0.1, 1e7, 20)
+    s = [1e-12] * len(f)
+    names, cols = _src_plot(f, s)
+    rm.noise_block_shares(names, cols, T)
+    # a source left out of the plot
+    with pytest.raises(rm.MeasError):
+        rm.noise_block_shares(names[:-2], cols[:-2], T)
+    # a part taken for a source (its parent renamed away): counted twice
+    bad = list(names)
+    bad[4] = bad[4].replace(".1overf", "x.1overf")
+    with pytest.raises(rm.MeasError):
+        rm.noise_block_shares(bad, cols, T)
+    with pytest.raises(rm.MeasError):
+        rm.noise_block_shares(["frequency", "onoise_spectrum"], cols[:2], T)
+
+
+def test_noise1n_cli_fails_without_or_with_a_wrong_source_plot(tmp_path):
+    _write_noise_case(str(tmp_path), _spectra(), src=False)
+    r = _run_noise_cli(tmp_path)
+    assert r.returncode == 1
+    assert "noise_pa" not in r.stdout
+    # a per-source run that disagrees with run A (another circuit's plot)
+    _write_noise_case(str(tmp_path), _spectra())
+    f, s = _spectra()["int"]
+    rn, rc = _src_plot(f[::10], [4 * x for x in s[::10]])
+    _write_raw(os.path.join(str(tmp_path), "noise1n_int_src.raw"), rn, rc)
+    r = _run_noise_cli(tmp_path)
+    assert r.returncode == 1
+    assert "noise_pa" not in r.stdout

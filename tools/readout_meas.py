@@ -14,6 +14,7 @@ Used by signoff as a bench's post script:  python3 tools/readout_meas.py BENCH
 It prints "figure = value" lines and exits 1 when a sample is missing, garbled or not finite.
 """
 
+import array
 import math
 import os
 import re
@@ -414,6 +415,138 @@ def noise1n_terms(spectra, cu, fs, temp_c):
             "grid_dev_pct": 100.0 * max(half), "top_decade_pct": 100.0 * top}
 
 
+# ------------------------------------------------------------------ noise1n: each block's share
+# The deck repeats run A (the online bank's voltage) with ngspice's per-source output spectra
+# (noise ... pts_per_summary 1) on a coarser grid and writes that plot as a binary raw file.
+# Each source's spectrum is weighted as q_int is; the sources are summed by block (the readout
+# instance's subcircuits, and the bench's VSET, VREFL and VREFH sources), and each block's
+# share of the weighted power splits q_int. Sources are uncorrelated in .noise, so the shares
+# add in power to the whole.
+
+NOISE1N_SRC_FILE = "noise1n_int_src.raw"
+# (figure tag, instance-path prefixes); the bench's level sources are top-level resistors
+NOISE1N_BLOCKS = (("int_core", ("xro.xint",)), ("ctrl_amp", ("xro.xctrl",)),
+                  ("re_buf", ("xro.xreb",)), ("sources", ("rvset", "rvrefl", "rvrefh")),
+                  ("bias", ("xro.xbias",)), ("pga", ("xro.xpota", "xro.xpsc")),
+                  ("banks", ("xro.xbank",)))
+NOISE1N_OTHER = "other"
+# the per-source spectra, summed, must give the run's own total spectrum (else sources were
+# missed or counted twice), and their weighted total must agree with q_int's finer grid
+NOISE1N_SRC_SUM_MAX_PCT = 1.0
+NOISE1N_SRC_GRID_MAX_PCT = 10.0
+
+
+def read_raw(path):
+    """A real binary raw file of ngspice: (names, columns), one list of floats per vector."""
+    if not os.path.isfile(path):
+        raise MeasError(f"no raw file at {path}")
+    with open(path, "rb") as fh:
+        data = fh.read()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasError(f"{path}: not a binary raw file")
+    head = data[:mark].decode("latin-1").splitlines()
+    nvar = npts = None
+    flags = ""
+    names = []
+    k = 0
+    try:
+        while k < len(head):
+            line = head[k]
+            if line.startswith("Flags:"):
+                flags = line.split(":", 1)[1].strip()
+            elif line.startswith("No. Variables:"):
+                nvar = int(line.split(":", 1)[1])
+            elif line.startswith("No. Points:"):
+                npts = int(line.split(":", 1)[1])
+            elif line.startswith("Variables:"):
+                if nvar is None:
+                    raise MeasError(f"{path}: variables listed before their count")
+                for j in range(nvar):
+                    parts = head[k + 1 + j].split()
+                    if int(parts[0]) != j:
+                        raise MeasError(f"{path}: variable {j} out of order")
+                    names.append(parts[1])
+                k += nvar
+            k += 1
+    except (ValueError, IndexError):
+        raise MeasError(f"{path}: garbled header") from None
+    if nvar is None or npts is None or len(names) != nvar or nvar < 2 or npts < 2:
+        raise MeasError(f"{path}: header without its variables or points")
+    if "complex" in flags or "real" not in flags:
+        raise MeasError(f"{path}: flags {flags!r}, a real plot is needed")
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * nvar * npts:
+        raise MeasError(f"{path}: {len(body)} bytes of data, {8 * nvar * npts} expected")
+    values = array.array("d")
+    values.frombytes(body)
+    if sys.byteorder != "little":
+        values.byteswap()
+    cols = [list(values[j::nvar]) for j in range(nvar)]
+    return names, cols
+
+
+def noise_source_paths(names):
+    """{vector index: instance path} of the per-source total spectra of a noise plot.
+
+    ngspice names a source's spectrum onoise.m.PATH.MODEL (MOS) or onoise_r.PATH / onoise_RNAME
+    (resistors, top level without the r.), and its parts with one more ".part" or "_part";
+    a vector whose name less its last part is another vector's name is a part and is skipped.
+    """
+    known = set(names)
+    out = {}
+    for j, name in enumerate(names):
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        cut = max(name.rfind("."), name.rfind("_"))
+        if cut > len("onoise") and name[:cut] in known:
+            continue
+        rest = name[len("onoise") + 1:]
+        if name.startswith("onoise.m."):
+            path = rest[2:].rsplit(".", 1)[0]
+        elif len(rest) > 2 and rest[1] == ".":
+            path = rest[2:]
+        else:
+            path = rest
+        out[j] = path.lower()
+    if not out:
+        raise MeasError("the noise plot holds no per-source spectra")
+    return out
+
+
+def noise_block_of(path, blocks=NOISE1N_BLOCKS):
+    for tag, prefixes in blocks:
+        for pre in prefixes:
+            if path == pre or path.startswith(pre + "."):
+                return tag
+    return NOISE1N_OTHER
+
+
+def noise_block_shares(names, cols, period, blocks=NOISE1N_BLOCKS):
+    """Each block's CDS-weighted output power (V^2) and the run's own total, from a noise plot
+    with per-source spectra. Fails when the sources do not add up to the total spectrum."""
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise MeasError("the noise plot lacks frequency or onoise_spectrum")
+    freq = cols[0]
+    total_amp = cols[names.index("onoise_spectrum")]
+    paths = noise_source_paths(names)
+    sum_sq = [0.0] * len(freq)
+    power = {tag: 0.0 for tag, _ in blocks}
+    power[NOISE1N_OTHER] = 0.0
+    for j, path in paths.items():
+        sq = [a * a for a in cols[j]]
+        for k, v in enumerate(sq):
+            sum_sq[k] += v
+        power[noise_block_of(path, blocks)] += sum(psd_segments_cds(freq, sq, period))
+    total = sum(psd_segments_cds(freq, [a * a for a in total_amp], period))
+    if not total > 0:
+        raise MeasError("the per-source noise plot has a zero total")
+    dev = max(abs(s / (a * a) - 1.0) for s, a in zip(sum_sq, total_amp) if a > 0)
+    if 100.0 * dev > NOISE1N_SRC_SUM_MAX_PCT:
+        raise MeasError(f"the sources add to {100.0 * dev:.3g} % off the total spectrum")
+    return power, total
+
+
 # limits of the method's own checks: a coarser grid or a sweep that stops early would move
 # the figure by more than this
 NOISE1N_GRID_MAX_PCT = 5.0
@@ -459,13 +592,37 @@ def bench_noise1n(v, sdir=None, temp_c=None):
         raise MeasError(f"an integral moves {t['grid_dev_pct']:.3g} % on twice the grid step")
     if t["top_decade_pct"] > NOISE1N_TOP_MAX_PCT:
         raise MeasError(f"{t['top_decade_pct']:.3g} % of an integral in the sweep's top decade")
+    # each block's share of q_int, from the per-source run on its coarser grid
+    names, cols = read_raw(os.path.join(sdir, NOISE1N_SRC_FILE))
+    n_src = int(need(v, "npts_src")[0])
+    if len(cols[0]) != n_src:
+        raise MeasError(f"{NOISE1N_SRC_FILE}: {len(cols[0])} points, the deck wrote {n_src}")
+    if abs(cols[0][0] - spectra["int"][0][0]) > 1e-6 * spectra["int"][0][0]:
+        raise MeasError("the per-source run starts at another frequency than run A")
+    cint = 4.0 * cu_pf * 1e-12
+    power, src_total = noise_block_shares(names, cols, 1.0 / fs)
+    src_dev = abs(cint * math.sqrt(src_total) / t["q_int"] - 1.0)
+    if 100.0 * src_dev > NOISE1N_SRC_GRID_MAX_PCT:
+        raise MeasError(f"the per-source run's q_int is {100.0 * src_dev:.3g} % off run A's")
+    whole = sum(power.values())
+    shares = [(f"q_int_{tag}_fc", t["q_int"] * math.sqrt(p / whole) * 1e15)
+              for tag, p in power.items()]
     fc = 1e15
-    return [("q_int_fc", t["q_int"] * fc), ("q_reset_frozen_fc", t["q_reset_frozen"] * fc),
+    return shares + [
+            ("f_low_hz", spectra["int"][0][0]), ("src_grid_dev_pct", 100.0 * src_dev),
+            ("q_int_fc", t["q_int"] * fc), ("q_reset_frozen_fc", t["q_reset_frozen"] * fc),
             ("q_reset_ktc_fc", t["q_reset_ktc"] * fc),
             ("q_reset_sampled_fc", t["q_reset_sampled"] * fc),
             ("q_pga_ktc_fc", t["q_pga_ktc"] * fc), ("q_phi2_fc", t["q_phi2"] * fc),
             ("q_total_fc", t["q_total"] * fc), ("grid_dev_pct", t["grid_dev_pct"]),
             ("top_decade_pct", t["top_decade_pct"]), ("noise_pa", t["noise_pa"])]
+
+
+# a line printed after the figures, for a figure that is not a plain measurement
+NOTES = {
+    "noise1n": ("noise1n: noise_pa is an ESTIMATE, from .noise in frozen switch states and kT/C "
+                "terms, integrated from f_low_hz; q_int_* split q_int by block"),
+}
 
 
 BENCHES = {
@@ -501,6 +658,8 @@ def main(argv):
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    if bench in NOTES:
+        print(NOTES[bench])
     return 0
 
 

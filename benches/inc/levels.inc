@@ -11,12 +11,16 @@ RVSET vset_s VSET 100
 * Rct of 1 MOhm, every millivolt of RE-to-WE error is a nanoampere of cell current, a whole full
 * scale of the 1 nA range. A deck that reads the 1 nA range with the cell nulls that baseline as
 * a user does: a slow bench integrator (1 nF, nullg = 1 uS: 1 ms) adds to VSET what holds the
-* mean current in Rct at zero (V(IF) = V(WE)). At the operating point it nulls exactly. The gain
-* reads take two currents, so the null moves no gain figure; pstat measures the error untrimmed.
+* mean current in Rct at zero (V(IF) = V(WE)). It starts from zero (.ic, held at the transient's
+* operating point): left free there, its DC gain of 1e9 made the whole macro's operating point
+* ill-posed, and with the control amplifier for noise the solver fell back to a transient op
+* that left the null at 0.1 V (chain3, tt). The gain reads take two currents, so the null moves
+* no gain figure; pstat measures the error untrimmed.
 BNULLI nnull 0 I = {nullg}*(v(IF) - v(WE))
 CNULL nnull 0 1n
 RNULL nnull 0 1e15 noisy=0
 BNULLV vnull_s 0 V = v(nnull)
+.ic v(nnull)=0
 IIBIAS 0 IBIAS 2u
 * replica of the blocks' 1 pF MIM unit (22.2 x 22.2 um), driven by a 1 V/us ramp from
 * 100 ns to 1.1 us: its current gives the corner's unit capacitance, from which the deck

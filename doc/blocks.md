@@ -29,8 +29,8 @@ comment "estimated wire load"; they go once the block is drawn.
 | injector | `TI VREFR VREFH VREFL IR IBH IBL VDD VSS` | Ctest 1 pF MIM from TI to the bottom node; TI-VREFR (IR), bottom-VREFH (IBH), bottom-VREFL (IBL) |
 | pga_ota | `INP INN OUTP OUTN VCM VCMR IB CMA CMB VDD VSS` | FD folded cascode, same topology as the integrator OTA, SC-CMFB refreshed from VCMR, CM keeper against VCM |
 | pga_sc | `TP TN XP XN OUTP OUTN VCMR VREFR AZ REF GB1 GB2 GB3 VDD VSS` | XP/XN: the PGA OTA's inputs INP/INN; OUTP/OUTN: its outputs. P side: Cin from TP to XP, Cf from OUTN to XP; N side: Cin from TN to XN, Cf from OUTP to XN. Cu = 1 pF, Cf = Cu. Cin = 2 Cu fixed + 2 Cu (GB1) + 4 Cu (GB2) + 8 Cu (GB3): x2, x4, x8, x16. AZ: XP-OUTN and XN-OUTP shorted (auto-zero). REF: TP to VCMR, TN to VREFR (phi2). An unselected Cin section keeps its bottom plate on its reference in both phases and its top plate leaves XP/XN for VCMR (otherwise its 14 pF would stay on the summing node and cut the feedback factor at x2 from about 0.29 to 1/17) |
-| ctrl_amp | `VSET REB INN VREFL CE IB EN R1N VDD VSS` | two-stage Miller, differential-difference input, PMOS-lvt pairs about 1000 um2 each: pair 1 (VSET +, REB -), pair 2 (INN +, VREFL -), so that each pair works near zero differential input at any E; CE = A * ((VSET - REB) + (INN - VREFL)). EN low: off, CE high-Z. One compensation on every range (crossover about 50 kHz); R1N is wired but not used (R11: switching the tails on R1N kicked INN). The pairs' "-" drains meet the mirror diode through a resistor that levels them with Y (systematic offset). The redesign of R11/R15 was withdrawn: doc/failures.md |
-| re_buf | `RE OUT IB EN VDD VSS` | unity buffer, PMOS-lvt input pair about 1000 um2; EN low: off |
+| ctrl_amp | `VSET REB INN VREFL CE IB EN R1N VDD VSS` | two-stage Miller, differential-difference input, PMOS-lvt devices of 1000 um2 at about 14 uA each: pair 1 (VSET +, REB -), pair 2 (INNF +, VREFL -), INNF being INN through a 0.86 MOhm / 40 pF low-pass (4.6 kHz, R15); CE = A * ((VSET - REB) + (INNF - VREFL)). One degenerated NMOS mirror a pair, summed at Y. R1N high (1 nA range): pair 2's drain currents are steered to VSS (its tail is never switched), the low-pass resistor's far end opens and CF is held on VREFL: the loop servoes REB to VSET alone and no RC on INN adds kT/C (R11). One compensation on every range (50 pF, crossover about 0.4 MHz). EN low: off, CE high-Z |
+| re_buf | `RE OUT IB EN VDD VSS` | unity buffer, two-stage Miller, PMOS-lvt pair of 1000 um2 at about 14 uA a device, degenerated NMOS mirror; EN low: off |
 | phasegen | `CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN VDD VSS` | transistor gates and delay chains; makes every sub-edge order below from CLK and the sequencer's levels (`*_L`); latches the bank, park and injector levels inside its break window (R19) |
 | readout (top) | `WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK ONA_L ... TEST_L VDD VSS` | wires the cells; not a listed cell; .included by the decks |
 
