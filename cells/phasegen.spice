@@ -113,11 +113,13 @@ XD11 c10 c11 VDD VSS phasegen_dly
 * (cref, or crefl on the low ranges) with its fall delayed about 14 ns
 XS1 c0 cs21 VDD VSS phasegen_fdly rl=43
 XS2 c9 cref VDD VSS phasegen_fdly rl=54 cw=20 cl=20
-* on the 100 nA and 1 nA ranges (R10U low) REF falls 1.4 to 2.1 us after CLK's falling edge: at
+* on the 100 nA and 1 nA ranges (R10U low) REF falls about 3 us after CLK's falling edge: at
 * x16 the PGA's auto-zero from a full-scale read (0.4 V) takes about 1 us to settle, and the N
-* tap carries Cin (16 pF) times what is left into INN (chain100n, x16: 3 to 5 mV, up to 80 fC of a
-* window's 100 fC); the 10 uA range (x2, 625 ns half period) keeps the short delay
-XS4 c9 crefl VDD VSS phasegen_fdly rl=215 cw=50 cl=20
+* tap carries Cin times what is left into INN (chain100n, x16: 3 to 5 mV, up to 80 fC of a
+* window's 100 fC); what still drifts after the taps close is read as leakage (leak, ff_hot:
+* 20.2 pA at about 1.4 us, 18.1 pA at about 2.6 us); the 10 uA range (x2, 625 ns half period)
+* keeps the short delay
+XS4 c9 crefl VDD VSS phasegen_fdly rl=400 cw=50 cl=20
 XI30 cref crefb VDD VSS phasegen_inv
 XG30 crefl r10ub crefl1 VDD VSS phasegen_nand2
 XG31 crefb crefl1 crefs VDD VSS phasegen_nand2

@@ -294,6 +294,36 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   13 (no saving: at ff_hot the test copy's reads in windows 6 to 9 were off by up to 18 mV);
   test100n and test1n end four windows earlier.
 
+## Control amplifier and RE buffer for noise (second attempt)
+
+- **The withdrawn redesign's pstat error in proportion to Iw (0.43 mV/uA).** pstat, tt, nominal:
+  the regular-Vt series switch in pair 2's tail dropped 11 mV, so pair 2 had about 17 % less gm
+  than pair 1 and the WE sense cancelled only part of WE's 25 mV park offset at 10 uA (shorting
+  the switch left +0.01 / -0.95 mV). Fix: identical tails with nothing in series; on R1N pair
+  2's drain currents are steered to VSS.
+- **A residual error moving with E (about 0.1 mV/uA across E = 0 to 430 mV).** Block DC bench:
+  with L = 2 tails, T1 moved with VSET while T2 stayed, and channel-length modulation made the
+  tail currents differ. Fix: L = 4 tails.
+- **Systematic offset up to +3.6 mV at ff_hot, +10 uA.** Block DC bench: the output NMOS levelled
+  Y with the mirror diode at tt only (drains 39 mV apart at ff_hot). Fix: a copy of the
+  degeneration resistor in each "+" drain, the output NMOS at the mirror's current density, the
+  mirror output resistor 0.5 % shorter; ff_hot -0.76 to +1.15 mV.
+- **Headroom at VSET = 0.30 V (-4.7 mV at ff_hot, +10 uA).** With 0.1 V of mirror degeneration
+  the input pair had 0.10 V across it. Fix: 68 mV of degeneration.
+- **The nulling resistor too long for the larger output stage.** stabpstat, ss_cold: with the
+  integrator's input-impedance stand-ins the loop crossed again near 5 MHz (50 deg). Fix: l = 5
+  (5.9 kOhm).
+- **chain3 read -98 % on 1 nA.** The bench's baseline-null integrator (DC gain 1e9) made the
+  operating point ill-posed; ngspice fell back to a transient op with bank B online and the null
+  at 0.104 V, which took 1 ms to decay. Fix: .ic of 0 on the null nodes (levels.inc, chain3, the
+  test decks and their generator).
+- **pstat on three ranges took 89 s a sample (12 points, each gmin-stepped).** Fix: 10 points,
+  the low ranges at +-full scale only.
+- **noise_1n still 2.5 pA (open).** noise1n's shares at tt: integrator core 1.87 fC (the 1/f of
+  its undegenerated NMOS sinks, 1.53 fC, and input pair, 0.74 fC, which reach the cell through
+  Rct once the WE sense is off on 1 nA), ctrl_amp and re_buf 1.03 fC each (the kit's PMOS-lvt
+  1/f at 1000 um2). A full-speed WE sense kept on 1 nA gave 2.71 fC. Second recorded attempt.
+
 ## Layout (int_core)
 
 - **int_core's first layout failed Magic's latch-up rules (LU.2: 63, LU.3: 49 places).** Taps
