@@ -33,7 +33,7 @@ Review of the plan (R1 to R9)
 
 - Fix: phasegen: auto-zero closes and settles before the taps connect; the taps leave before the plates move to the references (cells/phasegen.spice).
 - Test: chain100n at x2 and x16 at every corner; the phasegen bench checks the order and the auto-zero time before the taps (az_before_tap_ns).
-- Result now: The architecture's order left the PGA's bottom plates floating on the tap node while the auto-zero restored the virtual grounds; the plates now stay on their references until the auto-zero has settled. At x16 200 ns was not enough (XP - XN still 3 to 5 mV from a full-scale read when the taps closed): on the 100 nA and 1 nA ranges REF falls 1.4 to 2.1 us after CLK's falling edge (10 uA range: about 190 ns). The N tap also took Cn * (V(INN) - VREFR) from INN each period, 16 pF at x16: its x8 and x16 sections no longer tap (4 pF tapped at x8 and x16). chain100n: see the README's table (@CHAIN100N@).
+- Result now: The architecture's order left the PGA's bottom plates floating on the tap node while the auto-zero restored the virtual grounds; the plates now stay on their references until the auto-zero has settled. At x16 200 ns was not enough (XP - XN still 3 to 5 mV from a full-scale read when the taps closed): on the 100 nA and 1 nA ranges REF falls 1.4 to 2.1 us after CLK's falling edge (10 uA range: about 190 ns). The N tap also took Cn * (V(INN) - VREFR) from INN each period, 16 pF at x16: its x8 and x16 sections no longer tap (4 pF tapped at x8 and x16). chain100n: see the README's table (CI run of 3caabe9, x2 / x16: +1.10 / +2.48 % at tt, +0.54 / -1.12 % at ss_cold, +1.56 / +5.52 % at ff_hot; open at ff_hot).
 
 **R5. The injector fired inside the gap between the sample and the swap.**
 
@@ -63,7 +63,7 @@ Review of the plan (R1 to R9)
 
 - Fix: 1 kHz decks start close to their operating point and read within six periods; pstat is nine DC points a sample; faults aim at short benches; phasegen's slow phases are single RC delays; the test decks read four windows (on, off, off, on).
 - Test: .ci/run prints its wall time and the slowest benches.
-- Result now: @CITIME@
+- Result now: the CI run of 8a16440 took 33 min on 8 cores and 195 CPU-minutes. Since then int_core is simulated extracted (chain10u about 12 % slower), and the step and leak16 benches and a second planted fault were added; the test decks read four windows instead of eight. The run of 3caabe9 shared the machine with a second run and was stopped, so it gives no measure; the run of ca04208 had not finished when this was written. Whether CI stays under 200 CPU-minutes is not shown yet.
 
 
 Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R18), the trial
@@ -80,7 +80,7 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
   carried that into the reads after a step (doc/failures.md).
 - Test: chain100n prints INN's step at the make at 80 nA and the swap; phasegen checks PRE
   between break and make and that the share never overlaps the refresh; the step bench.
-- Result now: @R10@
+- Result now: step bench, 100 nA, second window after a -40 to +40 nA step: +0.64 / +0.23 / +1.14 % (tt / ss_cold / ff_hot, CI run of 3caabe9; +5.0 % at tt with the share at mid-window); INN's step at the make at 80 nA is printed by chain100n.
 
 **R11. The 1 nA range starved the control amplifier.**
 
@@ -118,7 +118,7 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 - Fix: four reads after the settling windows, on, off, off, on, averaged (eight before; four
   cancel a linear drift and cost less CI time); test10u reads windows 10 to 13.
 - Test: test10u, test100n, test1n at every corner.
-- Result now: @R14@
+- Result now: CI run of 3caabe9 (tt / ss_cold / ff_hot): test10u -1.47 / +0.21 / -2.20 %, test100n +0.21 / +0.24 / -1.54 %, test1n +0.01 / +0.04 / +0.02 % (met). At tt the test-mode gain agrees with equation (1) within 0.03 %; the external-current copies read about 2 % low at 0.4 uA (test10u, CI tree of 75679a5). Open for 10 uA and for 100 nA at ff_hot.
 
 **R15. With pairs biased for noise the WE-sense loop lost its margin.**
 
@@ -147,7 +147,7 @@ limit.**
   the step bench (rows step_100n, step_1n).
 - Result now: noise1n open at 2.5 pA (R11 gives the shares); stabpstat reads 216 nV/rtHz at
   10 Hz and 30 nV/rtHz at 1 kHz referred to RE - WE with the sense off (tt), the kit's PMOS-lvt
-  1/f at 1000 um2, against 15 nV/rtHz and a 10 Hz corner. Step bench: @R17@
+  1/f at 1000 um2, against 15 nV/rtHz and a 10 Hz corner. Step bench: step_100n +0.64 / +0.23 / +1.14 %, step_1n +0.00 / +0.17 / -0.48 % (tt / ss_cold / ff_hot, CI run of 3caabe9); the first window after the step reads about -19 % on 100 nA (the input time constant with the 4.6 kHz WE-sense low-pass).
 
 **R18. WE sits Iw*Zin off, not Iw/gm.**
 
@@ -199,7 +199,7 @@ In the design: the VREFR buffer's own offset is now small (systematic 0.03 mV, s
 over 30 samples at tt, bias_tb); the integrator's input offset stays in the difference. The x8
 and x16 sections of the N side no longer tap (4 pF tapped at x8 and x16 instead of 8 and 16).
 benches/leak16.sp runs the leakage bench at x16 over 6 mismatch samples at ff_hot (row leak16).
-Result: @LEAK16@. The auto-zero of VREFR against INN is not built. Status: open, listed in
+Result: up to 34 pA over 6 samples at ff_hot with 4 pF tapped (signoff sim; 9.7 to 128 pA with all 16 pF tapped, CI-tree run of the merged layout). The auto-zero of VREFR against INN is not built. Status: open, listed in
 ``signoff/pending`` (leak16).
 
 3. DVALID marked the moment the PGA output is about to be destroyed

@@ -38,51 +38,61 @@ Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and 
 
 ## Results
 
-Figures from the schematic (before int_core was drawn), from the `.ci/run` of commit 8a16440 on a
-clean clone (2026-12-23, 33 min on 8 cores, 195 CPU-minutes in bench runs; SIGNOFF OPEN). int_core
-is now drawn (`layout/int_core.py`, `doc/blocks.md`) and every bench that includes it simulates its
-extraction; its own sign-off is `signoff/int_core.toml`. Every
-unmet row stands in `signoff/pending` with its reason. `make test` remakes the table in
-`build/signoff/fathomreadout/spec/table.md`.
+Figures from the `.ci/run` of commit 3caabe9 on a clean clone (2026-12-24), stopped by hand
+after every row but chain_tt had its figures, because commit ca04208 then moved the low ranges'
+taps to about 3 us (the leakage at ff_hot had reached 20.73 pA). Its CPU-minutes are not a
+measure: a second run shared the machine. The `.ci/run` of ca04208 was started on a clean clone
+and had not finished when this table was written; the leakage below on ca04208 is from signoff
+sim. int_core is drawn (`layout/int_core.py`, DRC and LVS
+clean in `signoff/int_core.toml`) and simulated extracted (C only) in every bench that includes
+it; the other blocks are schematics. Every unmet row stands in `signoff/pending` with its reason.
+`make test` remakes the table in `build/signoff/fathomreadout/spec/table.md`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| gain_10u, 10 uA gain vs equation (1) | +-3 % | -1.07 % | -1.39 % | -0.77 % | chain10u | met on the schematic; extracted int_core, tt: -1.06 % (signoff sim) |
-| int_ota_dc_gain | >= 70 dB | 80.2 dB | 81.9 dB | 74.9 dB | intota | met |
-| we_leakage, 70 C fast | <= 20 pA | | | 19.9 pA | leak | met (stretch 2 pA missed) |
-| re_we_error, mean +- 3 sigma, 30 samples | +-10 mV | +9.04 / -8.37 mV | | | pstat | met |
-| test_gain_10u | +-1 % | +1.96 % | +2.52 % | -17.7 % | test10u | open |
-| test_gain_100n | +-1 % | +1.11 % | +1.25 % | +1.32 % | test100n | open |
-| test_gain_1n | +-1 % | +0.31 % | +0.38 % | +0.53 % | test1n | met |
-| noise_1n (estimate from .noise and kT/C) | <= 1 pA | 16.5 pA | 16.0 pA | 17.3 pA | noise1n | open |
-| power at 1.8 V | <= 1 mW | 0.787 mW | | | power | met |
+| gain_10u, 10 uA gain vs equation (1), int_core extracted | +-3 % | -1.27 % | -2.01 % | -1.15 % | chain10u | met |
+| int_ota_dc_gain | >= 70 dB | 80.4 dB | 82.0 dB | 75.3 dB | intota | met (extracted) |
+| we_leakage, 70 C fast | <= 20 pA | | | 20.73 pA (3caabe9); 18.1 pA with the 3 us taps (signoff sim, tree of bbae1bd) | leak | missed in 3caabe9, fixed in ca04208 (not yet confirmed by its CI run) |
+| re_we_error, mean +- 3 sigma, 30 samples, three ranges | +-10 mV | -3.79 / +2.63 mV (signoff sim, schematic int_core) | | | pstat | met |
+| test_gain_10u | +-1 % | -1.47 % | +0.21 % | -2.20 % | test10u | open |
+| test_gain_100n | +-1 % | +0.21 % | +0.24 % | -1.54 % | test100n | open (ff_hot) |
+| test_gain_1n | +-1 % | +0.01 % | +0.04 % | +0.02 % | test1n | met |
+| noise_1n (estimate from .noise and kT/C) | <= 1 pA | 2.61 pA | 2.63 pA | 2.52 pA | noise1n | open |
+| power at 1.8 V | <= 1 mW | 0.933 mW | | | power | met |
 | model_gain_10u | +-1 % | | | | model | not built |
-| chain_tt, all three ranges (worst) | +-3 % | -2.26 % (10 uA -2.26, 100 nA -0.71, 1 nA +0.46) | | | chain3 | met |
-| chain_100n (worst of x2, x16) | +-3 % | -66 % (x2 -1.20) | -43 % (x2 -1.55) | -92 % (x2 -1.49) | chain100n | open (x16) |
-| pm_integrator / _cm | >= 45 deg | 62.4 / 52.8 | 63.5 / 54.2 | 59.9 / 50.2 | stabint | met |
-| pm_potentiostat | >= 45 deg | 79.8 | 81.1 | 78.5 | stabpstat | met |
-| pm_re_buffer | >= 45 deg | 61.9 | 65.2 | 57.4 | stabrebuf | met |
-| pm_pga / _cm | >= 45 deg | 84.9 / 85.6 | 81.8 / 86.2 | 84.6 / 84.9 | stabpga | met |
+| chain_tt, all three ranges (worst) | +-3 % | -1.65 % (signoff sim of chain3 with the redesigned ctrl_amp, schematic int_core) | | | chain3 | met |
+| chain_100n, x2 / x16 | +-3 % | +1.10 / +2.48 % | +0.54 / -1.12 % | +1.56 / +5.52 % | chain100n | open (ff_hot, x16) |
+| step_100n, second window after a step | +-1 % | +0.64 % | +0.23 % | +1.14 % | step | open (ff_hot); first window -19 % |
+| step_1n | +-1 % | +0.00 % | +0.17 % | -0.48 % | step | met |
+| leak16, 6 samples | <= 20 pA | | | up to 34 pA (signoff sim) | leak16 | open |
+| pm_integrator | >= 45 deg | 62.8 | 63.8 | 60.7 | stabint | met |
+| pm_potentiostat | >= 45 deg | 77.2 | 83.2 | 68.5 | stabpstat | met |
+| pm_re_buffer | >= 45 deg | 97.8 | 106.0 | 85.0 | stabrebuf | met |
+| pm_pga | >= 45 deg | 84.9 | 81.8 | 84.6 | stabpga | met |
 | startup | 1 | 1 | 1 | 1 | startup | met |
-| seq_bench / seq_reset | 0 / 0 | 0 / 0 | | | seqbench, seqreset | met |
-| seq_route / slack slow / slack fast | 0 / >= 0 / >= 0 ns | 0 / 0.58 / 0.16 ns | | | seqflow | met |
+| phasegen t_gap / hold / preset | 1.5..5 / >= 10 / >= 0.3 ns | 3.0 / 20.4 / 1.01 | 4.51 / 26.6 / 1.49 | 2.27 / 16.6 / 0.77 | phasegen | met |
 
-The project rows (phasegen order, t_gap, hold, swap, preset; chain100n's swap and overlap) are
-met at every corner in the same run. The 10 uA range converts within 1.4 % at every corner and
-the whole chain within 2.3 % on all three ranges at tt; x2 on 100 nA reads within 1.6 % at every
-corner. x16 on 100 nA, the test mode on 10 uA and 100 nA, and the noise are open
-(signoff/pending, doc/failures.md).
+The project rows (phasegen order, t_gap, hold, swap, preset; chain100n's swap and overlap; the
+step rows) are in the same run. The crossing corners (`make crossings`, `doc/crossings.md`) ran
+once on the tree of commit bbae1bd, before the control amplifier's redesign and the later taps on
+the low ranges; for the redesigned blocks, stabpstat read 71.1 / 67.0 / 80.4 deg and stabrebuf
+86.1 / 83.3 / 104.5 deg at ss_cold_plow / ff_hot_lowv / ff_hot_phigh (signoff sim on commit
+ca04208). The noise figure is an estimate from .noise and kT/C.
 
 ## Use
 
-Two commands, from the project's root:
+From the project's root:
 
-    make chain     # the whole chain at tt on all three ranges: each range's gain error
-                   # against equation (1) (signoff sim ... chain3 --corner tt)
-    make test      # the project's own tests, then signoff run on each configuration
+    make chain      # the whole chain at tt on all three ranges: each range's gain error
+                    # against equation (1) (signoff sim ... chain3 --corner tt)
+    make test       # the project's own tests, then signoff run on each configuration
+    make layout     # int_core's GDS from layout/int_core.py (make test builds it too)
+    make crossings  # each block's shortest bench at the crossing corners (outside CI)
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, Icarus
-Verilog, OpenROAD-flow-scripts and the sky130A kit under PDK_ROOT). Only a last line of
+Verilog, Magic, netgen, KLayout and its Python module, OpenROAD-flow-scripts and the sky130A kit
+under PDK_ROOT). The low ranges (100 nA, 1 nA) need a clock of at most about 100 kHz: the PGA's
+taps close about 3 us after CLK's falling edge there (doc/blocks.md). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, with its reason. `.ci/run` installs what it uses and runs
 `make test`.

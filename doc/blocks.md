@@ -68,10 +68,11 @@ edge (DVALID's), and phi2 is held about 20 ns after that edge (hold time). Then:
 3. REF off: the plates leave the references once the auto-zero and the integrator CMFB's kick
    on WE have settled (a plate that moves while the N tap is closed moves Cin times that into
    INN: R4). 10 uA range (R10U high, x2): about 190 ns at tt (phasegen bench). 100 nA and
-   1 nA ranges: 1.67 us at tt, 2.06 us at ss_cold, 1.39 us at ff_hot (the phasegen deck run at
+   1 nA ranges: 3.00 us at tt, 3.67 us at ss_cold, 2.50 us at ff_hot (the phasegen deck run at
    100 kHz on RANGE 1, once), because at x16 the auto-zero from a full-scale read takes about
-   1 us to settle (chain100n waveforms; doc/failures.md). So the low ranges need a half period
-   of more than about 2.5 us: a clock of at most 200 kHz
+   1 us to settle (chain100n waveforms) and what still drifts after the taps close reads as
+   leakage (doc/failures.md). So the low ranges need a half period of more than about 4 us: a
+   clock of at most about 100 kHz (125 kHz at tt)
 4. TAPy on the online bank, about 15 ns after REF off (205 ns at tt, 168 ns at ff_hot, 259 ns at
    ss_cold on the 10 uA range, phasegen bench)
 

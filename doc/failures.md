@@ -249,7 +249,8 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   speed, moved RE and the interface IF after the jump, and over the rest of the window Cdl
   (200 pF) gave -0.37 mV or +0.22 mV of IF against a steady WE: -19 nA and +11 nA into the
   bank, so each read depended on the one before. Fix: on the 100 nA and 1 nA ranges REF falls
-  and the taps close about 1.7 us after the falling edge at tt (phasegen: a second RC delay of c9,
+  and the taps close about 1.7 us after the falling edge at tt, 3.0 us in the end (see the leakage
+  entry below) (phasegen: a second RC delay of c9,
   selected when R10U is low); the 10 uA range (x2, 625 ns half period) keeps 200 ns. Windows
   no longer alternate; x16 reads -1.88 % (tt), -7.04 % (ss_cold), +2.09 % (ff_hot), x2 within
   1.3 % (signoff sim of chain100n with the schematic int_core). What is left at ss_cold: after
@@ -293,6 +294,14 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   R14 asks for and which cancels a linear drift; test10u reads windows 10 to 13 instead of 6 to
   13 (no saving: at ff_hot the test copy's reads in windows 6 to 9 were off by up to 18 mV);
   test100n and test1n end four windows earlier.
+
+- **we_leakage at ff_hot rose to 20.2 pA with the taps at 1.4 us.** leak, ff_hot (signoff sim on
+  the trees of 75679a5 and bbae1bd; 20.73 pA in the CI run of 3caabe9, a row met before). With
+  phasegen's delays on res_high_po, REF fell 1.4 us after CLK's falling edge at ff_hot on the low
+  ranges, and what the PGA's auto-zero still drifted after the taps closed went into INN every
+  period. Fix: the low-range delay about 3 us at tt (2.5 us at ff_hot): 19.1 pA at rl = 300,
+  18.1 pA at rl = 400 (the bbae1bd tree); the low ranges now need a clock of at most about
+  100 kHz.
 
 ## Control amplifier and RE buffer for noise (second attempt)
 
