@@ -42,7 +42,7 @@ Figures from the `.ci/run` of commit 3caabe9 on a clean clone (2026-12-24), stop
 after every row but chain_tt had its figures, because commit ca04208 then moved the low ranges'
 taps to about 3 us (the leakage at ff_hot had reached 20.73 pA). Its CPU-minutes are not a
 measure: a second run shared the machine. The `.ci/run` of ca04208 was started on a clean clone
-and had not finished when this table was written; the leakage row below is from that run.
+and had not finished when this table was written; the leakage row and the rows marked ca04208 below are from that run.
 int_core is drawn (`layout/int_core.py`, DRC and LVS
 clean in `signoff/int_core.toml`) and simulated extracted (C only) in every bench that includes
 it; the other blocks are schematics. Every unmet row stands in `signoff/pending` with its reason.
@@ -54,15 +54,15 @@ it; the other blocks are schematics. Every unmet row stands in `signoff/pending`
 | int_ota_dc_gain | >= 70 dB | 80.4 dB | 82.0 dB | 75.3 dB | intota | met (extracted) |
 | we_leakage, 70 C fast | <= 20 pA | | | 18.54 pA (CI run of ca04208, in progress; 20.73 pA in 3caabe9) | leak | met in ca04208 |
 | re_we_error, mean +- 3 sigma, 30 samples, three ranges | +-10 mV | -3.79 / +2.63 mV (signoff sim, schematic int_core) | | | pstat | met |
-| test_gain_10u | +-1 % | -1.47 % | +0.21 % | -2.20 % | test10u | open |
-| test_gain_100n | +-1 % | +0.21 % | +0.24 % | -1.54 % | test100n | open (ff_hot) |
+| test_gain_10u | +-1 % | -1.49 % | +0.20 % | -2.19 % | test10u (run of ca04208) | open |
+| test_gain_100n | +-1 % | +0.31 % | +0.38 % | -1.46 % | test100n (run of ca04208) | open (ff_hot) |
 | test_gain_1n | +-1 % | +0.01 % | +0.04 % | +0.02 % | test1n | met |
 | noise_1n (estimate from .noise and kT/C) | <= 1 pA | 2.61 pA | 2.63 pA | 2.52 pA | noise1n | open |
 | power at 1.8 V | <= 1 mW | 0.933 mW | | | power | met |
 | model_gain_10u | +-1 % | | | | model | not built |
 | chain_tt, all three ranges (worst) | +-3 % | -1.65 % (signoff sim of chain3 with the redesigned ctrl_amp, schematic int_core) | | | chain3 | met |
-| chain_100n, x2 / x16 | +-3 % | +1.10 / +2.48 % | +0.54 / -1.12 % | +1.56 / +5.52 % | chain100n | open (ff_hot, x16) |
-| step_100n, second window after a step | +-1 % | +0.64 % | +0.23 % | +1.14 % | step | open (ff_hot); first window -19 % |
+| chain_100n, x2 / x16 | +-3 % | +1.10 / -1.69 % | +0.51 / -8.27 % | +1.56 / +2.55 % | chain100n (run of ca04208) | open (ss_cold, x16) |
+| step_100n, second window after a step | +-1 % | +0.64 % (3caabe9) | -0.82 % (ca04208) | +0.69 % (ca04208; +1.14 % in 3caabe9) | step | open until one whole run has it met; first window -19 % |
 | step_1n | +-1 % | +0.00 % | +0.17 % | -0.48 % | step | met |
 | leak16, 6 samples | <= 20 pA | | | up to 34 pA (signoff sim) | leak16 | open |
 | pm_integrator | >= 45 deg | 62.8 | 63.8 | 60.7 | stabint | met |
