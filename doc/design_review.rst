@@ -165,8 +165,9 @@ limit.**
   explicit delays (50 ps in, 0.3 ns clock to output, 0.5 ns edges).
 - Test: the phasegen bench with the sequencer's own levels (swap_changes = 6 over three edges);
   chain100n counts the state changes of the bank switches per edge and their overlap.
-- Result now: one break and one make at every edge, overlap under 0.006 of VDD^2, at tt,
-  ss_cold and ff_hot (chain100n and phasegen).
+- Result now: one break and one make at every edge at tt, ss_cold and ff_hot (chain100n and
+  phasegen); overlap 0.016 to 0.020 of VDD^2 in chain100n (a whole signoff run of the merged
+  tree before commit 75679a5, int_core extracted), under 0.006 before the layout merge.
 
 The project's own review cases
 ------------------------------

@@ -73,7 +73,7 @@ it; the other blocks are schematics. Every unmet row stands in `signoff/pending`
 | phasegen t_gap / hold / preset | 1.5..5 / >= 10 / >= 0.3 ns | 3.0 / 20.4 / 1.01 | 4.51 / 26.6 / 1.49 | 2.27 / 16.6 / 0.77 | phasegen | met |
 
 The project rows (phasegen order, t_gap, hold, swap, preset; chain100n's swap and overlap; the
-step rows) are in the same run. The crossing corners (`make crossings`, `doc/crossings.md`) ran
+step rows) are in the runs named; the CI run of ca04208 had not reached every row at this commit. The crossing corners (`make crossings`, `doc/crossings.md`) ran
 once on the tree of commit bbae1bd, before the control amplifier's redesign and the later taps on
 the low ranges; for the redesigned blocks, stabpstat read 71.1 / 67.0 / 80.4 deg and stabrebuf
 86.1 / 83.3 / 104.5 deg at ss_cold_plow / ff_hot_lowv / ff_hot_phigh (signoff sim on commit
