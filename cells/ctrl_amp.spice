@@ -29,10 +29,14 @@ XMOY Y2 R1N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XMOD D2 R1N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; R1N high: the current to VSS; as XMSY
 * WE sense low-pass (R15): RF into CF. R1N high opens RF's far end, so that RF's noise no longer
 * reaches INN through CF (its kT/C, 0.4 fC, would land in every 1 nA window), and holds CF on
-* VREFL, near INN, for the return.
+* VREFL, near INN, for the return. EN low (test mode, loop off) does the same: CF left on INN
+* settled to test mode's own INN level with RF*CF (35 us), a charge drawn from the summing node
+* that the test reads carried for 20 windows at 100 kHz.
 XRF INN WF VSS sky130_fd_pr__res_high_po_0p35 l=860  ; 0.86 MOhm with CF: 4.6 kHz; high_po (a DC path); INN sees only its end
-XMSF WF R1NB INNF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; carries no DC current: minimum, for little charge into INN
+XMSF WF R1NB WFE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; carries no DC current: minimum, for little charge into INN
+XMSE WFE EN INNF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; EN low opens the path too; in series with XMSF, as small (no DC current)
 XMSR INNF R1N VREFL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; holds CF on VREFL: minimum
+XMSRE INNF ENB VREFL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; the same in test mode (EN low): as XMSR
 XCF INNF VSS sky130_fd_pr__cap_mim_m3_1 W=141 L=141  ; 40 pF: with RF, 4.6 kHz
 * ---------------------------------------------------------------- mirror loads
 * One mirror a pair, summed at Y: pair 1's keeps its current and level whether pair 2 is in or out.

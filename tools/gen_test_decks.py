@@ -57,6 +57,12 @@ DECK = r'''{name}: test-mode gain against external-current gain, {rname} range
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
+* XE1 and XE0 start with the control amplifier's WE-sense low-pass (CF, 35 us) on VREFL, near
+* the level it settles to: from the operating point (no bank online, INN left where the
+* solver puts it) it took 20 windows at 100 kHz, drawn out of the summing node. XT's CF is
+* held on VREFL in test mode (ctrl_amp).
+.ic v(xe1.xctrl.innf)=0.40 v(xe1.xctrl.wf)=0.40 v(xe1.xctrl.wfe)=0.40
+.ic v(xe0.xctrl.innf)=0.40 v(xe0.xctrl.wf)=0.40 v(xe0.xctrl.wfe)=0.40
 VDD VDD 0 {{vdd}}
 {clk_lines}
 VRST RST_N 0 PWL(0 0 10n 0 12n {{vdd}} 20n {{vdd}} 22n 0 {trst} 0 {trst2} {{vdd}})
@@ -170,21 +176,22 @@ def g(x):
 # name, range, RANGE pin, fs, first edge, first read window, maximum step and its reason,
 # and why the reads start where they do (the settling seen at tt, 2026-12-23)
 RANGES = (
-    ("test10u", "10 uA", 0, "0", "0", 800e3, 18e-6, 10, 50e-9,
+    ("test10u", "10 uA", 0, "0", "0", 800e3, 18e-6, 6, 50e-9,
      "the default; the solver's own step control takes the edges",
-     "the external copies'\n* difference still fell 1.5 % over windows 6 to 13 at tt, and at ff_hot "
-     "the test copy's\n* reads in windows 6 to 9 were off by up to 18 mV (CI run of the drawn "
-     "int_core)"),
-    ("test100n", "100 nA", 1, "0", "{vdd}", 100e3, 20e-6, 13, 250e-9,
+     "with CF started on VREFL\n* (XE1, XE0) and held there in test mode (XT), the external "
+     "copies' difference\n* moved 0.3 % from window 3 to windows 10 to 13 and the test copy's "
+     "off reads settled\n* to 0.3 mV from window 6 (tt, test10u with every window read)"),
+    ("test100n", "100 nA", 1, "0", "{vdd}", 100e3, 20e-6, 9, 250e-9,
      "T/40; the solver's own step control takes the edges",
-     "at tt the external\n* step creeps after the park with about 35 us (the control loop's "
-     "low-passed WE sense,\n* R15), 4.7 mV in window 5; from window 13 the mean of the reads "
-     "is within 0.1 %"),
-    ("test1n", "1 nA", 2, "{vdd}", "0", 1e3, 50e-6, 7, 10e-6,
+     "with CF started on VREFL the\n* external copies' difference still creeps, 0.2 % from "
+     "window 9 to windows 13 to 16 (WE's\n* mean moves by Iw * Zin and the loop and the cell "
+     "follow: tt, test100n with every\n* window read)"),
+    ("test1n", "1 nA", 2, "{vdd}", "0", 1e3, 50e-6, 5, 10e-6,
      "T/100, the slowest settling in a window (the cell's input time constant, about\n"
      "* 40 us) needs no less; the solver's own step control takes the edges",
-     "at tt the external\n* copies ring with the baseline null (1 ms) for four windows after "
-     "the park and are\n* within 0.05 % from window 7"),
+     "at tt the external\n* copies ring with the baseline null (1 ms) after the park; their "
+     "difference is within\n* 0.03 % of windows 7 to 10 from window 5 (tt, test1n with every "
+     "window read)"),
 )
 
 

@@ -333,6 +333,22 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   Rct once the WE sense is off on 1 nA), ctrl_amp and re_buf 1.03 fC each (the kit's PMOS-lvt
   1/f at 1000 um2). A full-speed WE sense kept on 1 nA gave 2.71 fC. Second recorded attempt.
 
+- **Test mode's reads drifted for 20 windows on 100 nA, and test10u read -1.3 % at tt.** The
+  control amplifier's WE-sense low-pass (RF 0.86 MOhm into CF 40 pF) stayed on INN in test mode,
+  where the loop is off: CF settled to test mode's own INN level with 35 us, drawing its charge
+  out of the summing node (test100n's off reads fell from 0.94 V to 25 mV over 13 windows), and
+  RF took part of each injector packet. Fix: EN low opens RF's far end and holds CF on VREFL, as
+  R1N does (ctrl_amp); the external copies start with CF on VREFL (.ic in the test decks). At tt
+  (signoff sim, schematic blocks with int_core extracted): test10u +0.15 %, test100n +0.30 %,
+  test1n +0.06 %, with the reads 4 windows earlier on 10 uA and 100 nA and 2 on 1 nA.
+- **A transient pstat (one operating point, the ten points in time) rang.** Stepping the parked
+  macro's sources in one run instead of the DC sweep (a cheaper sign-off): at 10 uA, E = +430 mV,
+  Iw = -10 uA the error carried a 1 MHz ripple of about 25 uV at a 0.1 us maximum step, which a
+  1 us step aliased to +-1 mV, and three points settled 0.1 to 0.6 mV away from the DC sweep's
+  figures (the worst point equal; the cause is not found: the DC sweep needs a whole gmin-stepped
+  operating point at every point, so its states may differ from the ones reached in time). Not
+  taken: pstat stays a DC sweep; the ripple stands in signoff/pending (park-ripple).
+
 ## Layout (int_core)
 
 - **int_core's first layout failed Magic's latch-up rules (LU.2: 63, LU.3: 49 places).** Taps
