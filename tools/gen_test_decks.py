@@ -176,11 +176,12 @@ def g(x):
 # name, range, RANGE pin, fs, first edge, first read window, maximum step and its reason,
 # and why the reads start where they do (the settling seen at tt, 2026-12-23)
 RANGES = (
-    ("test10u", "10 uA", 0, "0", "0", 800e3, 18e-6, 6, 50e-9,
+    ("test10u", "10 uA", 0, "0", "0", 800e3, 18e-6, 10, 50e-9,
      "the default; the solver's own step control takes the edges",
-     "with CF started on VREFL\n* (XE1, XE0) and held there in test mode (XT), the external "
-     "copies' difference\n* moved 0.3 % from window 3 to windows 10 to 13 and the test copy's "
-     "off reads settled\n* to 0.3 mV from window 6 (tt, test10u with every window read)"),
+     "the test copy\n* recovers from the park more slowly at the fast corner: read from "
+     "window 6, its first\n* injector-on window read 24 mV low at ff_hot (-57 %) and the error "
+     "was +1.40 % at\n* ss_cold; from window 6 at tt it was +0.15 % (signoff sim of each "
+     "corner, CF held in\n* test mode)"),
     ("test100n", "100 nA", 1, "0", "{vdd}", 100e3, 20e-6, 9, 250e-9,
      "T/40; the solver's own step control takes the edges",
      "with CF started on VREFL the\n* external copies' difference still creeps, 0.2 % from "
