@@ -339,8 +339,11 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   out of the summing node (test100n's off reads fell from 0.94 V to 25 mV over 13 windows), and
   RF took part of each injector packet. Fix: EN low opens RF's far end and holds CF on VREFL, as
   R1N does (ctrl_amp); the external copies start with CF on VREFL (.ic in the test decks). At tt
-  (signoff sim, schematic blocks with int_core extracted): test10u +0.15 %, test100n +0.30 %,
-  test1n +0.06 %, with the reads 4 windows earlier on 10 uA and 100 nA and 2 on 1 nA.
+  (signoff sim, schematic blocks with int_core extracted) with the reads 4 windows earlier on
+  10 uA and 100 nA and 2 on 1 nA: test10u +0.15 %, test100n +0.30 % (ss_cold +0.53 %, ff_hot
+  +0.25 %), test1n +0.06 % (ss_cold +0.02 %, ff_hot +0.07 %). On 10 uA the earlier reads did not
+  hold at the other corners (the test copy's first injector-on window read 24 mV low at ff_hot,
+  -57 %; +1.40 % at ss_cold): test10u reads from window 10 again.
 - **A transient pstat (one operating point, the ten points in time) rang.** Stepping the parked
   macro's sources in one run instead of the DC sweep (a cheaper sign-off): at 10 uA, E = +430 mV,
   Iw = -10 uA the error carried a 1 MHz ripple of about 25 uV at a 0.1 us maximum step, which a
