@@ -173,7 +173,7 @@ The project's own review cases
 ------------------------------
 
 Four cases found by reading the plan and the specification, each checked against the first
-circuit and again against the second.
+circuit and again against the second, and a fifth found in the second circuit's test reads.
 
 1. The control amplifier's input pairing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -227,3 +227,18 @@ refers their sampled noise to the input through Cint, added by root-sum-square
 (``tools/readout_meas.py``). The sampled terms it adds are small (0.37 fC from the reset,
 0.55 fC in phi2, at tt); the estimate misses the limit through the integrating-state term
 (README's table, ``signoff/pending``). Status: fixed in the bench; the row is open.
+
+5. The WE-sense low-pass stayed on the summing node in test mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A case found in the test copy's reads of every window (test100n, tt): in test mode the control
+loop is off, but the 0.86 MOhm / 40 pF low-pass of R15 still hung on INN. Its capacitor settled
+to test mode's own INN level with 35 us, drawing that charge out of the summing node (the
+injector-off reads fell from 0.94 V to 25 mV over 13 windows), and the resistor took part of
+each injector packet.
+
+In the design: EN low (test mode) opens the resistor's far end and holds the capacitor on VREFL,
+as R1N does (``cells/ctrl_amp.spice``). Result (signoff sim of each corner, int_core extracted):
+test100n +0.30 / +0.53 / +0.25 % (tt / ss_cold / ff_hot) with reads from window 9 (13 before),
+test1n +0.06 / +0.02 / +0.07 % from window 5 (7 before); test10u -1.19 / +0.48 / -2.16 % from
+window 10, open (``signoff/pending``). Status: fixed.
