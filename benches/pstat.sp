@@ -1,14 +1,7 @@
 pstat: RE-to-WE potential error against the set potential, three ranges, Iw = 0 and +-full scale
-* The analog macro as transistors with the Randles cell, in its parked (reset) state: the
+* The whole analog macro as transistors with the Randles cell, in its parked (reset) state: the
 * sequencer holds bank A online with its plates shorted, so the integrator is a follower and
 * holds WE; the levels are bench sources at that state (the logic does not move in a DC run).
-* readout_park below is cells/readout.spice less phasegen and the PGA: phasegen's outputs in the
-* park are sources at the levels that the whole macro's operating point gives them (ONA, RSTA,
-* RSTB, IR, IBH, PEN high; ONB, the taps, PRE, CMAI, CMBI, ITN, IBL, TEST low; R10U and R1N
-* follow their levels), and with the taps open the PGA carries nothing to WE or RE. At tt without
-* mismatch it gave the whole macro's ten errors to nine digits in 28 s against 93 s (one run
-* each, CI running beside them): the samples' mismatch draws differ from the whole macro's.
-* The gain levels reach only the PGA, so the 100 nA points at x16 are those of the range.
 * Ranges (R18): 10 uA at x2 (WE sense on), 100 nA at x16 (WE sense on), 1 nA at x2 (R1N: WE
 * sense off, the loop servoes V(RE_BUF) to V(VSET) alone). Each range is one DC sweep: on
 * 10 uA Iw = -FS, 0, +FS at E = -100 and +430 mV (the CV range's ends); on the low ranges
@@ -26,56 +19,11 @@ pstat: RE-to-WE potential error against the set potential, three ranges, Iw = 0 
 * make nor the ripple within a window, which the loop does not follow; on 1 nA the 0.1 mV adds
 * to the error and is not in this run. Nor the loop's noise (stabpstat) or its settling.
 .param ecell = 0
-* KLU: 10 operating points a sample (each takes gmin stepping), 30 samples in a sign-off
+* KLU: the whole macro at 10 operating points a sample (each takes gmin stepping, about 7 s),
+* 30 samples in a sign-off
 .options klu
 .param nullg = 0
 .include cells/readout.spice
-.subckt readout_park WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
-+ ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD VSS
-XBIAS IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS bias
-XINT VREFL WE OUTP OUTN TA TB TI VCM VCMR IB_INT ONA ONB ITN CMAI CMBI VDD VSS int_core
-XBANK OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS int_banks
-XINJ TI VREFR VREFH VREFL IR IBH IBL VDD VSS injector
-XCTRL VSET REB WE VREFL CE IB_CTRL PEN R1N VDD VSS ctrl_amp
-XREB RE REB IB_REBUF PEN VDD VSS re_buf
-* phasegen's outputs in the park
-VPONA ONA VSS {vdd}
-VPONB ONB VSS 0
-VPRSTA RSTA VSS {vdd}
-VPRSTB RSTB VSS {vdd}
-VPTAPA TAPA VSS 0
-VPTAPB TAPB VSS 0
-VPPRE PRE VSS 0
-VPCMAI CMAI VSS 0
-VPCMBI CMBI VSS 0
-VPITN ITN VSS 0
-VPIR IR VSS {vdd}
-VPIBH IBH VSS {vdd}
-VPIBL IBL VSS 0
-VPTEST TEST VSS 0
-VPPEN PEN VSS {vdd}
-VPR10U R10U R10U_L 0
-VPR1N R1N R1N_L 0
-* the nodes that the PGA held: its bias output, the open taps, the pins (no current in the park)
-RPIB IB_PGA VSS 100k
-RPTP TP VREFR 1G
-RPTN TN VREFR 1G
-RPOP VOUTP VSS 1Meg
-RPON VOUTN VSS 1Meg
-* the readout top's estimated wire loads on the nets kept
-Cw1 WE VSS 150f
-Cw2 OUTP VSS 100f
-Cw3 OUTN VSS 100f
-Cw4 TP VSS 80f
-Cw5 TN VSS 80f
-Cw6 TA VSS 40f
-Cw7 TB VSS 40f
-Cw8 TI VSS 40f
-Cw11 VCMR VSS 100f
-Cw12 VREFR VSS 100f
-Cw13 REB VSS 50f
-Cw14 CE VSS 100f
-.ends readout_park
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 VDD VDD 0 {vdd}
@@ -93,7 +41,7 @@ VTS TEST_L 0 0
 XCELL CE RE WE IF randles
 IW WE IF 0
 XRO WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
-+ ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout_park
++ ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
 .control
 set noaskquit
 let vsup = @vdd[dc]

@@ -38,42 +38,41 @@ Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and 
 
 ## Results
 
-Figures from the `.ci/run` of commit 3caabe9 on a clean clone (2026-12-24), stopped by hand
-after every row but chain_tt had its figures, because commit ca04208 then moved the low ranges'
-taps to about 3 us (the leakage at ff_hot had reached 20.73 pA). Its CPU-minutes are not a
-measure: a second run shared the machine. The `.ci/run` of ca04208 was started on a clean clone
-and had not finished when this table was written; the leakage row and the rows marked ca04208 below are from that run.
-int_core is drawn (`layout/int_core.py`, DRC and LVS
-clean in `signoff/int_core.toml`) and simulated extracted (C only) in every bench that includes
-it; the other blocks are schematics. Every unmet row stands in `signoff/pending` with its reason.
-`make test` remakes the table in `build/signoff/fathomreadout/spec/table.md`.
+Figures from the `.ci/run` of commit 4077cfa on a clean clone (2026-12-24): green (SIGNOFF OPEN
+on fathomreadout, every miss in `signoff/pending`; SIGNOFF PASS on int_core), 42.5 minutes on 8
+cores and 245.2 CPU-minutes (other runs shared the machine for part of it). int_core is drawn
+(`layout/int_core.py`, DRC and LVS clean in `signoff/int_core.toml`) and simulated extracted (C
+only) in every bench that includes it; the other blocks are schematics. Every unmet row stands
+in `signoff/pending` with its reason. `make test` remakes the table in
+`build/signoff/fathomreadout/spec/table.md`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| gain_10u, 10 uA gain vs equation (1), int_core extracted | +-3 % | -1.27 % | -2.01 % | -1.15 % | chain10u | met |
+| gain_10u, 10 uA gain vs equation (1), int_core extracted | +-3 % | -1.27 % | -2.02 % | -1.16 % | chain10u | met |
 | int_ota_dc_gain | >= 70 dB | 80.4 dB | 82.0 dB | 75.3 dB | intota | met (extracted) |
-| we_leakage, 70 C fast | <= 20 pA | | | 18.54 pA (CI run of ca04208, in progress; 20.73 pA in 3caabe9) | leak | met in ca04208 |
-| re_we_error, mean +- 3 sigma, 30 samples, three ranges | +-10 mV | -3.79 / +2.63 mV (signoff sim, schematic int_core) | | | pstat | met |
-| test_gain_10u | +-1 % | -1.49 % | +0.20 % | -2.19 % | test10u (run of ca04208) | open |
-| test_gain_100n | +-1 % | +0.31 % | +0.38 % | -1.46 % | test100n (run of ca04208) | open (ff_hot) |
-| test_gain_1n | +-1 % | +0.01 % | +0.04 % | +0.02 % | test1n | met |
+| we_leakage, 70 C fast | <= 20 pA | | | 18.46 pA | leak | met |
+| re_we_error, mean +- 3 sigma, 30 samples, three ranges | +-10 mV | -3.98 / +3.28 mV | | | pstat | met |
+| test_gain_10u | +-1 % | -1.19 % | +0.48 % | -2.16 % | test10u | open |
+| test_gain_100n | +-1 % | +0.30 % | +0.53 % | +0.25 % | test100n | met |
+| test_gain_1n | +-1 % | +0.06 % | +0.02 % | +0.07 % | test1n | met |
 | noise_1n (estimate from .noise and kT/C) | <= 1 pA | 2.61 pA | 2.63 pA | 2.52 pA | noise1n | open |
-| power at 1.8 V | <= 1 mW | 0.933 mW | | | power | met |
+| power at 1.8 V | <= 1 mW | 0.931 mW | | | power | met |
 | model_gain_10u | +-1 % | | | | model | not built |
-| chain_tt, all three ranges (worst) | +-3 % | -1.65 % (signoff sim of chain3 with the redesigned ctrl_amp, schematic int_core) | | | chain3 | met |
-| chain_100n, x2 / x16 | +-3 % | +1.10 / -1.69 % | +0.51 / -8.27 % | +1.56 / +2.55 % | chain100n (run of ca04208) | open (ss_cold, x16) |
-| step_100n, second window after a step | +-1 % | +0.64 % (3caabe9) | -0.82 % (ca04208) | +0.69 % (ca04208; +1.14 % in 3caabe9) | step | open until one whole run has it met; first window -19 % |
-| step_1n | +-1 % | +0.00 % | +0.17 % | -0.48 % | step | met |
-| leak16, 6 samples | <= 20 pA | | | up to 34 pA (signoff sim) | leak16 | open |
-| pm_integrator | >= 45 deg | 62.8 | 63.8 | 60.7 | stabint | met |
+| chain_tt, all three ranges (worst) | +-3 % | -1.69 % | | | chain3 | met |
+| chain_100n, x2 / x16 | +-3 % | +1.11 / -1.69 % | +0.51 / -8.39 % | +1.55 / +2.51 % | chain100n | open (ss_cold, x16) |
+| step_100n, second window after a step | +-1 % | +0.21 % | -0.64 % | +0.72 % | step | met; first window about -21 % |
+| step_1n | +-1 % | +0.02 % | +0.22 % | -0.49 % | step | met |
+| leak16, 6 samples | <= 20 pA | | | up to 31.7 pA | leak16 | open |
+| pm_integrator / CM | >= 45 deg | 62.8 | 63.8 | 60.7 (CM 50.2 worst) | stabint | met |
 | pm_potentiostat | >= 45 deg | 77.2 | 83.2 | 68.5 | stabpstat | met |
 | pm_re_buffer | >= 45 deg | 97.8 | 106.0 | 85.0 | stabrebuf | met |
 | pm_pga | >= 45 deg | 84.9 | 81.8 | 84.6 | stabpga | met |
 | startup | 1 | 1 | 1 | 1 | startup | met |
-| phasegen t_gap / hold / preset | 1.5..5 / >= 10 / >= 0.3 ns | 3.0 / 20.4 / 1.01 | 4.51 / 26.6 / 1.49 | 2.27 / 16.6 / 0.77 | phasegen | met |
+| phasegen t_gap / hold / preset | 1.5..5 / >= 10 / >= 0.3 ns | 3.0 / 20.4 / 1.01 | 4.52 / 26.6 / 1.49 | 2.27 / 16.6 / 0.77 | phasegen | met |
 
-The project rows (phasegen order, t_gap, hold, swap, preset; chain100n's swap and overlap; the
-step rows) are in the runs named; the CI run of ca04208 had not reached every row at this commit. The crossing corners (`make crossings`, `doc/crossings.md`) ran
+The project rows (phasegen order, swap and preset; chain100n's swap and overlap, up to 0.020 of
+VDD^2; the step rows) are met in the same run. After that run, pstat lost phasegen (its park
+levels as sources) and chain3's 10 uA segment went from 16 to 8 periods, both for CI time. The crossing corners (`make crossings`, `doc/crossings.md`) ran
 once on the tree of commit bbae1bd, before the control amplifier's redesign and the later taps on
 the low ranges; for the redesigned blocks, stabpstat read 71.1 / 67.0 / 80.4 deg and stabrebuf
 86.1 / 83.3 / 104.5 deg at ss_cold_plow / ff_hot_lowv / ff_hot_phigh (signoff sim on commit

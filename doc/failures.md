@@ -351,6 +351,14 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   figures (the worst point equal; the cause is not found: the DC sweep needs a whole gmin-stepped
   operating point at every point, so its states may differ from the ones reached in time). Not
   taken: pstat stays a DC sweep; the ripple stands in signoff/pending (park-ripple).
+- **pstat cost 60 of CI's 245 CPU-minutes (30 samples of the whole macro, each point a
+  gmin-stepped operating point).** Tried: the readout less phasegen, its park levels as
+  sources (3.3 times faster, the same ten errors to nine digits at tt without mismatch). Without
+  the PGA one mismatch sample of 30 found no operating point; with the PGA another; with rshunt
+  of 1e15 ohm a third. The integrator's CMFB sampling node has no DC path in the park (every
+  switch on it is off), and two solver paths left one sample's errors up to 0.8 mV apart. Not
+  taken: pstat stays the whole macro, which found all 30 in CI; the undefined node stands in
+  signoff/pending (park-state).
 
 ## Layout (int_core)
 
