@@ -71,8 +71,8 @@ in `signoff/pending` with its reason. `make test` remakes the table in
 | phasegen t_gap / hold / preset | 1.5..5 / >= 10 / >= 0.3 ns | 3.0 / 20.4 / 1.01 | 4.52 / 26.6 / 1.49 | 2.27 / 16.6 / 0.77 | phasegen | met |
 
 The project rows (phasegen order, swap and preset; chain100n's swap and overlap, up to 0.020 of
-VDD^2; the step rows) are met in the same run. After that run, pstat lost phasegen (its park
-levels as sources) and chain3's 10 uA segment went from 16 to 8 periods, both for CI time. The crossing corners (`make crossings`, `doc/crossings.md`) ran
+VDD^2; the step rows) are met in the same run. After that run, chain3's 10 uA segment went from 16 to 8 periods
+(CI time; chain_tt -1.39 % at tt in a signoff sim). The crossing corners (`make crossings`, `doc/crossings.md`) ran
 once on the tree of commit bbae1bd, before the control amplifier's redesign and the later taps on
 the low ranges; for the redesigned blocks, stabpstat read 71.1 / 67.0 / 80.4 deg and stabrebuf
 86.1 / 83.3 / 104.5 deg at ss_cold_plow / ff_hot_lowv / ff_hot_phigh (signoff sim on commit

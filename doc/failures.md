@@ -355,7 +355,8 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   gmin-stepped operating point).** Tried: the readout less phasegen, its park levels as
   sources (3.3 times faster, the same ten errors to nine digits at tt without mismatch). Without
   the PGA one mismatch sample of 30 found no operating point; with the PGA another; with rshunt
-  of 1e15 ohm a third. The integrator's CMFB sampling node has no DC path in the park (every
+  of 1e15 ohm a third; with the CMFB refresh (CMAI) held on, all 30 converged but one sample
+  settled at -0.94 V of error at E = +430 mV, Iw = -10 uA (another DC solution). The integrator's CMFB sampling node has no DC path in the park (every
   switch on it is off), and two solver paths left one sample's errors up to 0.8 mV apart. Not
   taken: pstat stays the whole macro, which found all 30 in CI; the undefined node stands in
   signoff/pending (park-state).
