@@ -63,7 +63,7 @@ Review of the plan (R1 to R9)
 
 - Fix: 1 kHz decks start close to their operating point and read within six periods; pstat is nine DC points a sample; faults aim at short benches; phasegen's slow phases are single RC delays; the test decks read four windows (on, off, off, on).
 - Test: .ci/run prints its wall time and the slowest benches.
-- Result now: the CI run of 8a16440 took 33 min on 8 cores and 195 CPU-minutes. Since then int_core is simulated extracted (chain10u about 12 % slower), and the step and leak16 benches and a second planted fault were added; the test decks read four windows instead of eight. The run of 3caabe9 shared the machine with a second run and was stopped, so it gives no measure; the run of ca04208 had not finished when this was written. Whether CI stays under 200 CPU-minutes is not shown yet.
+- Result now: the CI run of f9ac550 took 36 min on 8 cores and 210.7 CPU-minutes, over the 200 budgeted (open, ``signoff/pending`` ci-budget): pstat 36.5 (30 whole-macro samples), test10u 35.5, test100n 35.4, test1n 29.8, chain3 17.7, chain100n 13.3, the rest 42.5. This session's cuts: test100n and test1n read 4 and 2 windows earlier (the WE-sense low-pass off INN in test mode), chain3's 10 uA segment 8 periods instead of 16. A cheaper pstat (the readout less phasegen) was tried and not taken (doc/failures.md).
 
 
 Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R18), the trial
@@ -116,9 +116,14 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 **R14. The test-mode benches read one window each, right after reset.**
 
 - Fix: four reads after the settling windows, on, off, off, on, averaged (eight before; four
-  cancel a linear drift and cost less CI time); test10u reads windows 10 to 13.
+  cancel a linear drift and cost less CI time): test10u reads windows 10 to 13, test100n 9 to
+  12, test1n 5 to 8. In test mode the WE-sense low-pass is off INN (review case 5), and the
+  external copies start with it on VREFL.
 - Test: test10u, test100n, test1n at every corner.
-- Result now: CI run of 3caabe9 (tt / ss_cold / ff_hot): test10u -1.47 / +0.21 / -2.20 %, test100n +0.21 / +0.24 / -1.54 %, test1n +0.01 / +0.04 / +0.02 % (met). At tt the test-mode gain agrees with equation (1) within 0.03 %; the external-current copies read about 2 % low at 0.4 uA (test10u, CI tree of 75679a5). Open for 10 uA and for 100 nA at ff_hot.
+- Result now: CI runs of 4077cfa and f9ac550 (tt / ss_cold / ff_hot): test10u -1.19 / +0.48 / -2.16 %
+  (open), test100n +0.30 / +0.53 / +0.25 %, test1n +0.06 / +0.02 / +0.07 % (met). On 10 uA
+  Itest is 4 % of full scale (20 mV at x2) and the test copy's reads still drift over windows 10
+  to 13; from window 6 it read +0.15 % at tt but had not recovered from the park at ff_hot.
 
 **R15. With pairs biased for noise the WE-sense loop lost its margin.**
 

@@ -38,9 +38,9 @@ Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and 
 
 ## Results
 
-Figures from the `.ci/run` of commit 4077cfa on a clean clone (2026-12-24): green (SIGNOFF OPEN
-on fathomreadout, every miss in `signoff/pending`; SIGNOFF PASS on int_core), 42.5 minutes on 8
-cores and 245.2 CPU-minutes (other runs shared the machine for part of it). int_core is drawn
+Figures from the `.ci/run` of commit f9ac550 on a clean clone (2026-12-24): green (SIGNOFF OPEN
+on fathomreadout, every miss in `signoff/pending`; SIGNOFF PASS on int_core), 36 minutes on 8
+cores and 210.7 CPU-minutes, over the budget of 200 (`signoff/pending`, ci-budget). int_core is drawn
 (`layout/int_core.py`, DRC and LVS clean in `signoff/int_core.toml`) and simulated extracted (C
 only) in every bench that includes it; the other blocks are schematics. Every unmet row stands
 in `signoff/pending` with its reason. `make test` remakes the table in
@@ -58,7 +58,7 @@ in `signoff/pending` with its reason. `make test` remakes the table in
 | noise_1n (estimate from .noise and kT/C) | <= 1 pA | 2.61 pA | 2.63 pA | 2.52 pA | noise1n | open |
 | power at 1.8 V | <= 1 mW | 0.931 mW | | | power | met |
 | model_gain_10u | +-1 % | | | | model | not built |
-| chain_tt, all three ranges (worst) | +-3 % | -1.69 % | | | chain3 | met |
+| chain_tt, all three ranges (worst) | +-3 % | -1.39 % | | | chain3 | met |
 | chain_100n, x2 / x16 | +-3 % | +1.11 / -1.69 % | +0.51 / -8.39 % | +1.55 / +2.51 % | chain100n | open (ss_cold, x16) |
 | step_100n, second window after a step | +-1 % | +0.21 % | -0.64 % | +0.72 % | step | met; first window about -21 % |
 | step_1n | +-1 % | +0.02 % | +0.22 % | -0.49 % | step | met |
@@ -71,8 +71,7 @@ in `signoff/pending` with its reason. `make test` remakes the table in
 | phasegen t_gap / hold / preset | 1.5..5 / >= 10 / >= 0.3 ns | 3.0 / 20.4 / 1.01 | 4.52 / 26.6 / 1.49 | 2.27 / 16.6 / 0.77 | phasegen | met |
 
 The project rows (phasegen order, swap and preset; chain100n's swap and overlap, up to 0.020 of
-VDD^2; the step rows) are met in the same run. After that run, chain3's 10 uA segment went from 16 to 8 periods
-(CI time; chain_tt -1.39 % at tt in a signoff sim). The crossing corners (`make crossings`, `doc/crossings.md`) ran
+VDD^2; the step rows) are met in the same run. The crossing corners (`make crossings`, `doc/crossings.md`) ran
 once on the tree of commit bbae1bd, before the control amplifier's redesign and the later taps on
 the low ranges; for the redesigned blocks, stabpstat read 71.1 / 67.0 / 80.4 deg and stabrebuf
 86.1 / 83.3 / 104.5 deg at ss_cold_plow / ff_hot_lowv / ff_hot_phigh (signoff sim on commit
