@@ -9,12 +9,12 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 * (nullg, benches/inc/levels.inc): on the 1 nA range a millivolt of RE-to-WE error across Rct
 * is a whole full scale.
 * The bench clock changes with the range (benches/inc/chain3_clk.inc, generated): 8 periods at
-* 800 kHz from 18 us (RANGE 0, 10 uA), 20 at 100 kHz from 30 us (RANGE 1, 100 nA), 5 at 1 kHz
-* from 240 us (RANGE 2, 1 nA), all at x2. The fourth edge of each segment gives its first valid
-* sample; reads where DVALID falls: 5 (10 uA, the segment's last window; 4 before it), 22
-* (100 nA, its last; 21 before it), 24 (1 nA, the second valid window, 1 ms long; 23 before it).
+* 800 kHz from 18 us (RANGE 0, 10 uA), 16 at 100 kHz from 30 us (RANGE 1, 100 nA), 5 at 1 kHz
+* from 200 us (RANGE 2, 1 nA), all at x2. The fourth edge of each segment gives its first valid
+* sample; reads where DVALID falls: 5 (10 uA, the segment's last window; 4 before it), 18
+* (100 nA, its last; 17 before it), 20 (1 nA, the second valid window, 1 ms long; 19 before it).
 * The 10 uA segment carries its currents from the start, as chain10u does, which reads its
-* second valid window; it had 16 periods before (CI time).
+* second valid window; it had 16 periods before, and the 100 nA segment 20 (CI time).
 * RST_N: the system's reset pulses high at 12 ns and falls at 22 ns (the asynchronous reset
 * takes effect on that edge) and is held, with the clock stopped, until 17.5 us: the parked
 * macros hold WE with their integrators as followers while the control loops and the cells
@@ -33,20 +33,20 @@ chain3: whole circuit, all three ranges in one run at the typical corner, sequen
 VDD VDD 0 {vdd}
 RCK CK_s CLK 50
 VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
-* RANGE: 0 until 28.6 us, 1 until 230.5 us, then 2
-VR1 RANGE1 0 PWL(0 0 230.5u 0 230.502u {vdd})
-VR0 RANGE0 0 PWL(0 0 28.6u 0 28.602u {vdd} 230.5u {vdd} 230.502u 0)
+* RANGE: 0 until 28.6 us, 1 until 190.5 us, then 2
+VR1 RANGE1 0 PWL(0 0 190.5u 0 190.502u {vdd})
+VR0 RANGE0 0 PWL(0 0 28.6u 0 28.602u {vdd} 190.5u {vdd} 190.502u 0)
 VG1 GAIN1 0 0
 VG0 GAIN0 0 0
 VTS TEST 0 0
 VIJ INJ 0 0
 XSEQ CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L DVALID OVRF VDD 0 seqlogic
-* XP: +5 uA, +50 nA from 28.6 us, +0.5 nA from 230.5 us (50 ns ramps)
+* XP: +5 uA, +50 nA from 28.6 us, +0.5 nA from 190.5 us (50 ns ramps)
 XP WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
 XCELL CE RE WE IF randles
-IW WE IF PWL(0 0 1u 0 2u 5u 28.6u 5u 28.65u 50n 230.5u 50n 230.55u 0.5n)
+IW WE IF PWL(0 0 1u 0 2u 5u 28.6u 5u 28.65u 50n 190.5u 50n 190.55u 0.5n)
 * XM: the negative currents, its own levels and ADC load
 VVREFLM vreflm_s 0 0.40
 RVREFLM vreflm_s VREFLM 100
@@ -64,12 +64,12 @@ IIBIASM 0 IBIASM 2u
 XM WEM REM CEM VSETM VREFLM VREFHM IBIASM VOUTPM VOUTNM CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD 0 readout
 XCELLM CEM REM WEM IFM randles
-IWM WEM IFM PWL(0 0 1u 0 2u -5u 28.6u -5u 28.65u -50n 230.5u -50n 230.55u -0.5n)
+IWM WEM IFM PWL(0 0 1u 0 2u -5u 28.6u -5u 28.65u -50n 190.5u -50n 190.55u -0.5n)
 CADCPM VOUTPM 0 2p
 CADCNM VOUTNM 0 2p
 .save v(VDD) v(VOUTP) v(VOUTN) v(VOUTPM) v(VOUTNM) v(DVALID) v(WE) v(WEM) i(VCU)
 .control
-tran 2n 4.75m 0 1u
+tran 2n 4.71m 0 1u
 let vsup = vecmax(v(VDD))
 let h = vsup/2
 let vout = v(VOUTP) - v(VOUTN)
@@ -79,18 +79,18 @@ meas tran v1 find vout when v(DVALID)=$&h fall=5
 meas tran m1 find voutm when v(DVALID)=$&h fall=5
 meas tran v1b find vout when v(DVALID)=$&h fall=4
 meas tran m1b find voutm when v(DVALID)=$&h fall=4
-meas tran v2 find vout when v(DVALID)=$&h fall=22
-meas tran m2 find voutm when v(DVALID)=$&h fall=22
-meas tran v2b find vout when v(DVALID)=$&h fall=21
-meas tran m2b find voutm when v(DVALID)=$&h fall=21
-meas tran v3 find vout when v(DVALID)=$&h fall=24
-meas tran m3 find voutm when v(DVALID)=$&h fall=24
-meas tran v3b find vout when v(DVALID)=$&h fall=23
-meas tran m3b find voutm when v(DVALID)=$&h fall=23
-meas tran t3 when v(DVALID)=$&h fall=24
+meas tran v2 find vout when v(DVALID)=$&h fall=18
+meas tran m2 find voutm when v(DVALID)=$&h fall=18
+meas tran v2b find vout when v(DVALID)=$&h fall=17
+meas tran m2b find voutm when v(DVALID)=$&h fall=17
+meas tran v3 find vout when v(DVALID)=$&h fall=20
+meas tran m3 find voutm when v(DVALID)=$&h fall=20
+meas tran v3b find vout when v(DVALID)=$&h fall=19
+meas tran m3b find voutm when v(DVALID)=$&h fall=19
+meas tran t3 when v(DVALID)=$&h fall=20
 meas tran t1 when v(DVALID)=$&h fall=5
-meas tran t2 when v(DVALID)=$&h fall=22
-if (icu < 0 & t1 > 26u & t1 < 29u & t2 > 220u & t2 < 230u & t3 > 4.69m)
+meas tran t2 when v(DVALID)=$&h fall=18
+if (icu < 0 & t1 > 26u & t1 < 29u & t2 > 180u & t2 < 190u & t3 > 4.65m)
   let cu = -icu/1e6
   let c50 = 50*cu
   let c4 = 4*cu

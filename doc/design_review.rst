@@ -116,8 +116,8 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 **R14. The test-mode benches read one window each, right after reset.**
 
 - Fix: four reads after the settling windows, on, off, off, on, averaged (eight before; four
-  cancel a linear drift and cost less CI time): test10u reads windows 10 to 13, test100n 9 to
-  12, test1n 5 to 8. In test mode the WE-sense low-pass is off INN (review case 5), and the
+  cancel a linear drift and cost less CI time): test10u reads windows 10 to 13, test100n 7 to
+  10, test1n 4 to 7. In test mode the WE-sense low-pass is off INN (review case 5), and the
   external copies start with it on VREFL.
 - Test: test10u, test100n, test1n at every corner.
 - Result now: CI runs of 4077cfa and f9ac550 (tt / ss_cold / ff_hot): test10u -1.19 / +0.48 / -2.16 %

@@ -182,17 +182,19 @@ RANGES = (
      "window 6, its first\n* injector-on window read 24 mV low at ff_hot (-57 %) and the error "
      "was +1.40 % at\n* ss_cold; from window 6 at tt it was +0.15 % (signoff sim of each "
      "corner, CF held in\n* test mode)"),
-    ("test100n", "100 nA", 1, "0", "{vdd}", 100e3, 20e-6, 9, 250e-9,
+    ("test100n", "100 nA", 1, "0", "{vdd}", 100e3, 20e-6, 7, 250e-9,
      "T/40; the solver's own step control takes the edges",
-     "with CF started on VREFL the\n* external copies' difference still creeps, 0.2 % from "
-     "window 9 to windows 13 to 16 (WE's\n* mean moves by Iw * Zin and the loop and the cell "
-     "follow: tt, test100n with every\n* window read)"),
-    ("test1n", "1 nA", 2, "{vdd}", "0", 1e3, 50e-6, 5, 10e-6,
+     "with CF started on VREFL the\n* external copies' difference still creeps, about 0.2 % "
+     "from windows 7 and 8 to windows 13\n* to 16 (WE's mean moves by Iw * Zin and the loop and "
+     "the cell follow); read from window 7\n* the error was +0.18 / +0.44 / +0.09 % at tt / "
+     "ss_cold / ff_hot (signoff sim of each corner)"),
+    ("test1n", "1 nA", 2, "{vdd}", "0", 1e3, 50e-6, 4, 10e-6,
      "T/100, the slowest settling in a window (the cell's input time constant, about\n"
      "* 40 us) needs no less; the solver's own step control takes the edges",
      "at tt the external\n* copies ring with the baseline null (1 ms) after the park; their "
-     "difference is within\n* 0.03 % of windows 7 to 10 from window 5 (tt, test1n with every "
-     "window read)"),
+     "difference is within\n* 0.07 % of windows 7 to 10 from window 4, and read from window 4 "
+     "the error was\n* +0.01 / -0.00 / +0.08 % at tt / ss_cold / ff_hot (signoff sim of each "
+     "corner)"),
 )
 
 
