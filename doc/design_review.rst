@@ -63,7 +63,7 @@ Review of the plan (R1 to R9)
 
 - Fix: 1 kHz decks start close to their operating point and read within six periods; pstat is nine DC points a sample; faults aim at short benches; phasegen's slow phases are single RC delays; the test decks read four windows (on, off, off, on).
 - Test: .ci/run prints its wall time and the slowest benches.
-- Result now: the CI run of f9ac550 took 36 min on 8 cores and 210.7 CPU-minutes, over the 200 budgeted (open, ``signoff/pending`` ci-budget): pstat 36.5 (30 whole-macro samples), test10u 35.5, test100n 35.4, test1n 29.8, chain3 17.7, chain100n 13.3, the rest 42.5. This session's cuts: test100n and test1n read 4 and 2 windows earlier (the WE-sense low-pass off INN in test mode), chain3's 10 uA segment 8 periods instead of 16. A cheaper pstat (the readout less phasegen) was tried and not taken (doc/failures.md).
+- Result now: the CI run of 37cc627 took 32.5 min on 8 cores and 190.3 CPU-minutes (f9ac550: 210.7). The cuts: test100n and test1n read from windows 7 and 4 (the WE-sense low-pass off INN in test mode), chain3's 10 uA and 100 nA segments 8 and 16 periods. A cheaper pstat (the readout less phasegen) was tried and not taken (doc/failures.md).
 
 
 Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R18), the trial
@@ -245,5 +245,6 @@ each injector packet.
 In the design: EN low (test mode) opens the resistor's far end and holds the capacitor on VREFL,
 as R1N does (``cells/ctrl_amp.spice``). Result (signoff sim of each corner, int_core extracted):
 test100n +0.30 / +0.53 / +0.25 % (tt / ss_cold / ff_hot) with reads from window 9 (13 before),
-test1n +0.06 / +0.02 / +0.07 % from window 5 (7 before); test10u -1.19 / +0.48 / -2.16 % from
++0.18 / +0.44 / +0.09 % from window 7; test1n +0.06 / +0.02 / +0.07 % from window 5 (7 before),
++0.01 / -0.00 / +0.08 % from window 4; test10u -1.19 / +0.48 / -2.16 % from
 window 10, open (``signoff/pending``). Status: fixed.

@@ -38,9 +38,9 @@ Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and 
 
 ## Results
 
-Figures from the `.ci/run` of commit f9ac550 on a clean clone (2026-12-24): green (SIGNOFF OPEN
-on fathomreadout, every miss in `signoff/pending`; SIGNOFF PASS on int_core), 36 minutes on 8
-cores and 210.7 CPU-minutes, over the budget of 200 (`signoff/pending`, ci-budget). int_core is drawn
+Figures from the `.ci/run` of commit 37cc627 on a clean clone (2026-12-24): green (SIGNOFF OPEN
+on fathomreadout, every miss in `signoff/pending`; SIGNOFF PASS on int_core), 32.5 minutes on 8
+cores and 190.3 CPU-minutes. int_core is drawn
 (`layout/int_core.py`, DRC and LVS clean in `signoff/int_core.toml`) and simulated extracted (C
 only) in every bench that includes it; the other blocks are schematics. Every unmet row stands
 in `signoff/pending` with its reason. `make test` remakes the table in
@@ -53,8 +53,8 @@ in `signoff/pending` with its reason. `make test` remakes the table in
 | we_leakage, 70 C fast | <= 20 pA | | | 18.46 pA | leak | met |
 | re_we_error, mean +- 3 sigma, 30 samples, three ranges | +-10 mV | -3.98 / +3.28 mV | | | pstat | met |
 | test_gain_10u | +-1 % | -1.19 % | +0.48 % | -2.16 % | test10u | open |
-| test_gain_100n | +-1 % | +0.30 % | +0.53 % | +0.25 % | test100n | met |
-| test_gain_1n | +-1 % | +0.06 % | +0.02 % | +0.07 % | test1n | met |
+| test_gain_100n | +-1 % | +0.18 % | +0.44 % | +0.09 % | test100n | met |
+| test_gain_1n | +-1 % | +0.01 % | -0.00 % | +0.08 % | test1n | met |
 | noise_1n (estimate from .noise and kT/C) | <= 1 pA | 2.61 pA | 2.63 pA | 2.52 pA | noise1n | open |
 | power at 1.8 V | <= 1 mW | 0.931 mW | | | power | met |
 | model_gain_10u | +-1 % | | | | model | not built |
