@@ -7,6 +7,9 @@
 #   make layout     build/layout/int_core.gds from layout/int_core.py (klayout.db), and
 #                   int_core's sub-blocks for stabint
 #   make layout-png doc/int_core_layout.png from that GDS
+#   make plots      the datasheet's plots from the benches' and the model's output (doc/*.png)
+#   make results RUN="..."  the results table of doc/datasheet.md and README.md from the last
+#                   `make test` (build/signoff/fathomreadout/spec), labelled with RUN
 SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
@@ -16,7 +19,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # a Python with the klayout module
 KLPY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png check pytest seqbench seqreset seqflow test signoff chain crossings clean
+.PHONY: all rtl layout layout-png check pytest seqbench seqreset seqflow test signoff chain crossings clean \
+	plots noise-png results
 
 all: rtl
 
@@ -56,6 +60,22 @@ $(BUILD)/cells/int_core_parts.spice: cells/int_core.spice
 
 layout-png: $(BUILD)/layout/int_core.gds tools/layout_png.py
 	$(KLPY) tools/layout_png.py $(BUILD)/layout/int_core.gds doc/int_core_layout.png
+
+# the 1 nA range's noise estimate, spectrum and running integral, from the noise1n bench at tt:
+# the last `make test`'s run folder if there is one, else a signoff sim of that bench
+SPEC := $(BUILD)/signoff/fathomreadout/spec
+noise-png:
+	@d=$(SPEC)/noise1n/tt; \
+	if [ ! -f $$d/run.log ]; then \
+	  signoff sim signoff/fathomreadout.toml noise1n --corner tt && \
+	  d=$(BUILD)/signoff/fathomreadout.sim.noise1n/spec/noise1n/tt; fi; \
+	$(PYTHON) tools/plot_noise.py $$d doc/noise_1n_bench.png "tt, int_core extracted, others schematic, $(or $(RUN),$$d)"
+
+plots: noise-png layout-png
+
+results:
+	@test -n "$(RUN)" || { echo 'make results: name the run, RUN="CI run of COMMIT, DATE"'; exit 1; }
+	$(PYTHON) tools/results_table.py signoff/fathomreadout.toml $(SPEC) "$(RUN)" doc/datasheet.md README.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -45,7 +45,7 @@ Review of the plan (R1 to R9)
 
 - Fix: The sequencer parks a bank in reset (WE held on VREFR), holds the 50 pF set online for 8 periods after OVR and flags those samples (OVRF).
 - Test: the sequencer's self-checking bench exercises OVR, the hold and the flag; the reset test; the over-range comparator (ovr_comp) is not built yet, so the 2x full-scale, reset and clock-stop benches of the chain are not run.
-- Result now: open: ovr_comp is not built (signoff/pending); the park and the no-bank park are in phasegen.
+- Result now: ovr_comp is built (cells/ovr_comp.spice: two continuous differential-difference comparators and a flip-flop clocked at CLK's rising edge) and judged on its own by the ovrcomp bench at every corner: thresholds 0.953 / 0.347 V on OUTP, delay 1.21 ns, differential kick 0.35 fC, 3.8 uA (tt, schematic, signoff sim); 0.957 / 0.343 V, 1.47 ns, 0.20 fC, 1.3 uA (ss_cold). It is not yet wired into readout, and the whole-chain bench of R6 is not in the tree (signoff/pending: ovr-wiring, overrange-benches); the park and the no-bank park are in phasegen.
 
 **R7. GAIN x8 and x16 on the 10 uA range could not settle.**
 

@@ -32,6 +32,7 @@ comment "estimated wire load"; they go once the block is drawn.
 | ctrl_amp | `VSET REB INN VREFL CE IB EN R1N VDD VSS` | two-stage Miller, differential-difference input, PMOS-lvt devices of 1000 um2 at about 14 uA each: pair 1 (VSET +, REB -), pair 2 (INNF +, VREFL -), INNF being INN through a 0.86 MOhm / 40 pF low-pass (4.6 kHz, R15); CE = A * ((VSET - REB) + (INNF - VREFL)). One degenerated NMOS mirror a pair, summed at Y. R1N high (1 nA range): pair 2's drain currents are steered to VSS (its tail is never switched), the low-pass resistor's far end opens and CF is held on VREFL: the loop servoes REB to VSET alone and no RC on INN adds kT/C (R11). One compensation on every range (50 pF, crossover about 0.4 MHz). EN low: off, CE high-Z |
 | re_buf | `RE OUT IB EN VDD VSS` | unity buffer, two-stage Miller, PMOS-lvt pair of 1000 um2 at about 14 uA a device, degenerated NMOS mirror; EN low: off |
 | phasegen | `CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB CMAI CMBI ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN VDD VSS` | transistor gates and delay chains; makes every sub-edge order below from CLK and the sequencer's levels (`*_L`); latches the bank, park and injector levels inside its break window (R19) |
+| ovr_comp | `OUTP OUTN VREFH VREFL CLK OVR VDD VSS` | over-range (R6): two continuous differential-difference comparators, OUTP - OUTN against +-1.2 (VREFH - VREFL) (PMOS-lvt inputs on VDD, a width ratio of 1.2 on one L), and a flip-flop that takes "either over" at CLK's rising edge and holds it as OVR for the period; about 4 uA, no current in the logic with CLK at a rail. Built and judged on its own (bench ovrcomp); not yet instantiated in readout (signoff/pending, ovr-wiring) |
 | readout (top) | `WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK ONA_L ... TEST_L VDD VSS` | wires the cells; not a listed cell; .included by the decks |
 
 ## Switch timing (per period T; CLK from the bench, about 50 % duty)

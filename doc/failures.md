@@ -375,3 +375,25 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   sub-blocks, which the extraction does not have (unknown subckt int_core_ota); fix: `make layout`
   writes them (cells/int_core.spice less its top) to build/cells/int_core_parts.spice, which
   signoff/fathomreadout.toml includes.
+
+## Over-range comparator (ovr_comp)
+
+- **Dynamic differential-difference latch: threshold 0.44 V instead of 0.6 V.** ovrcomp bench,
+  tt, schematic, first cut (PMOS-input StrongARM, inputs OUTP/OUTN of width Wa and VREFH/VREFL
+  of 1.2 Wa sharing one tail node): OUTP - OUTN = +-0.44 V tripped it. Cause: the shared-source
+  square law cancels the common mode only while all four inputs conduct; as the tail node rose
+  from near 0 V the 0.4 V gates conducted long before the 0.9 V ones and decided the latch. A
+  tail switched on 0.5 ns before the drains were released (all four inputs on first) made the
+  decision depend on the simulator's time step instead: right at 0.2 ns, wrong (about 0.4 V)
+  at 1 ns and above, steps that a whole-macro deck takes. Fix: the comparison is continuous
+  (the same four inputs, sources on VDD, L = 16 um, an NMOS mirror load, about 2 uA a side)
+  and a flip-flop samples its settled logic level at CLK's rising edge: thresholds 0.953 /
+  0.347 V on OUTP at tt.
+- **OVR set at CLK's falling edge.** ovrcomp bench, tt, the dynamic latch: resetting X, Y and
+  the outputs together let the loser's output rise for a moment through its cross PMOS while
+  the winner's output fell, which set the SR latch. Fix then: the set and reset gated with the
+  buffered clock (gone with the flip-flop).
+- **Negative decision delay at ff_hot.** ovrcomp bench: measured from CLK crossing VDD/2,
+  OVR crossed VDD/2 0.1 ns earlier, since the clock buffer's first inverter switches below
+  VDD/2 on a 2 ns edge. Fix (in the bench): the delay is taken from CLK crossing VDD/10.
+
