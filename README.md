@@ -32,7 +32,8 @@ with Iw the current out of the WE pin into the cell.
         every sub-edge order) --> every switch
 ```
 
-Blocks, ports and the switch order: `doc/blocks.md`. The review of the plan and its tests:
+The datasheet (pins, modes, timing, results per corner, plots): `doc/datasheet.md`. Blocks, ports
+and the switch order: `doc/blocks.md`. The review of the plan and its tests:
 `doc/design_review.rst`. Design failures met and their fixes:
 `doc/failures.md`.
 
@@ -65,10 +66,13 @@ From the project's root:
     make test       # the project's own tests, then signoff run on each configuration
     make layout     # int_core's GDS from layout/int_core.py (make test builds it too)
     make crossings  # each block's shortest bench at the crossing corners (outside CI)
+    make plots      # the datasheet's plots (doc/*.png) from the last make test's benches
+    make results RUN="CI run of COMMIT, DATE"   # the results tables of README.md and
+                    # doc/datasheet.md from the last make test
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, Icarus
 Verilog, Magic, netgen, KLayout and its Python module, OpenROAD-flow-scripts and the sky130A kit
-under PDK_ROOT). The low ranges (100 nA, 1 nA) need a clock of at most about 100 kHz: the PGA's
+under PDK_ROOT), and Python 3.11 with matplotlib and pytest. The low ranges (100 nA, 1 nA) need a clock of at most about 100 kHz: the PGA's
 taps close about 3 us after CLK's falling edge there (doc/blocks.md). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, with its reason. `.ci/run` installs what it uses and runs

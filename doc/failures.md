@@ -397,3 +397,18 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   OVR crossed VDD/2 0.1 ns earlier, since the clock buffer's first inverter switches below
   VDD/2 on a 2 ns edge. Fix (in the bench): the delay is taken from CLK crossing VDD/10.
 
+
+## The 10 uA gain read before the cell settles (open)
+
+- **chain10u reads the cell while the WE-sense low-pass still settles.** chain10u's waveforms,
+  read window by window at tt, ss_cold and ff_hot (signoff sims outside CI, int_core extracted,
+  the other blocks schematic): its read window comes about 5 us after the park, while the
+  control amplifier's WE-sense low-pass (time constant about 36 us at tt, 44 us at ss_cold)
+  still moves the interface, so Cdl's current adds about +1.3 % (tt), +0.9 % (ss_cold) and
+  +1.1 % (ff_hot) to the figure and moves it by about 2 % from window to window. A sum of the
+  chain's terms taken from block simulations (PGA gain in half a period -1.35 %, the N tap's
+  Cin * (V(INN) - VREFR) -0.49 %, t_gap -0.25 %, the P tap's lag -0.13 %, Cdl/(A0 Cint)
+  -0.04 %, tt) puts the settled 10 uA gain error near -2.3 % at tt and -4.6 % at ss_cold, the
+  latter past gain_10u's +-3 %. Fix: open (signoff/pending, chain10u-settling): the bench is to
+  read a settled window (or start the low-pass at its settled level), and the PGA's half-period
+  gain and the N tap's share are to be recovered in the circuit.
