@@ -68,10 +68,11 @@ SystemVerilog sequencer runs it all. Supply 1.62 to 1.98 V, 0 to 70 C. Blocks an
 
 ## Timing
 
-Per period T, from CLK's rising edge (phasegen, tt): the PGA samples the outgoing bank (about
+Per period T, from CLK's rising edge (phasegen bench, schematic, tt, CI run of 2901ec4; other
+corners in the table below): the PGA samples the outgoing bank (about
 0.7 ns), the outgoing bank breaks, OUTP/OUTN are preset to VCMR, the incoming bank makes
-(t_gap = make - sample, 3.0 ns at tt), the injector fires after the make. CLK falling: the PGA
-output stays valid about 20 ns after the edge (hold), then the PGA auto-zeroes. The bank, park
+(t_gap = make - sample, 3.0 ns), the injector fires after the make. CLK falling: the PGA
+output stays valid 20.4 ns after the edge (hold), then the PGA auto-zeroes. The bank, park
 and injector levels are set half a period ahead by the sequencer (at the falling edge before the
 window) and latched by phasegen inside its break window. On the low ranges the PGA's taps close
 about 3 us after CLK falls, so the clock there is at most about 100 kHz. Full order: doc/blocks.md.
