@@ -184,6 +184,13 @@ xs5 SPT OUTP CMB CMBB VDD VSS int_core_tg  ; CMB: Cs across OUTP-CMFB
 xs6 SPB CMFB CMB CMBB VDD VSS int_core_tg
 xs7 SNT OUTN CMB CMBB VDD VSS int_core_tg  ; CMB: Cs across OUTN-CMFB
 xs8 SNB CMFB CMB CMBB VDD VSS int_core_tg
+* bleed (R25, R32): with the clock stopped every switch on CMFB is off, so without it the node had
+* no DC path and a DC point left it where the solver's path put it. 1212.6 um (drawn as 12 x 101.05 um
+* in series): 1.21 MOhm at tt, 1.09 MOhm at ff_hot (a DC point of the resistor). The park needs
+* CMFB - VBN of about +-17 mV at Iw = -+10 uA (pstat's points, tt, nominal, extracted): about 14 nA,
+* a fifth of what the keeper (75 nA) gives, so the keeper overdrives it; on one mismatch sample the
+* park's output CM moved +10 / -22 mV at full scale with it (+0.4 mV without).
+xrbl CMFB VBN VSS sky130_fd_pr__res_high_po_0p35 l=1212.6  ; bleed CMFB to VBN, 1.21 MOhm at tt, far weaker than the keeper
 .ends int_core_cmfb
 
 * ---- transmission gate (CMFB): levels 0.4 to 0.9 V, 5 pF refreshed in well under half a period ----

@@ -8,6 +8,7 @@ Floorplan, bottom to top, every block left-aligned beside one routing spine (a m
   pair    lvt input pair ABBA / BAAB in its TAIL well, INN switches beside it, INN on a
           short local met3 line between VSS lines
   caps    beside the pair: Cs P|N side by side over Cc P|N side by side (MIM, met4 wires)
+  bleed   right of the caps: CMFB to VBN, res_high_po_0p35, 12 upright segments in series
 Wiring: each row has a gate channel below it (li stubs, met2 tracks) and a source/drain channel
 above it (met1 strips, met2 tracks); met2 tracks run left to the spine.
 """
@@ -503,6 +504,39 @@ for n, xl in local.items():
         box("m3", lx - 0.2, min(ys[n]) - 0.2, lx + 0.2, max(ys[n]) + 0.2)
 box("m3pin", xi - 0.2, max(ys["INN"]) - 0.2, xi + 0.2, max(ys["INN"]) + 0.2)
 top.shapes(L["m3txt"]).insert(db.Text("INN", db.Trans(g(xi), g(max(ys["INN"])))))
+
+# ---------------------------------------------------------------- CMFB bleed
+# res_high_po_0p35 from CMFB to VBN (= IB), 12 vertical segments of 101.05 um in series (1212.6 um),
+# right of the CMFB capacitors, drawn as the keeper's stack turned upright: li joins at alternate
+# ends, both terminals at the top end; two met2 wires above the block run left to the spine.
+BLEED = ("CMFB", [101.05] * 12, "IB")
+bx0 = xc0 + 2 * 49.85 + 3.0 + 3.0          # left segment's centre: 3 um clear of the Cs pair
+byt = cyB + 49.85 + 5.5                    # the segments' top end, beside the Cs wires
+bseg = BLEED[1]
+bl = 2.08 + bseg[0] + 2.08                 # one poly strip: contact head, body, contact head
+for j, ln in enumerate(bseg):
+    xc = bx0 + j * RP
+    box("poly", xc - 0.175, byt - bl, xc + 0.175, byt)
+    box("polyres", xc - 0.175, byt - bl + 2.08, xc + 0.175, byt - 2.08)
+    for ya in (byt - 2.16, byt - bl):      # end contacts: 2.0 x 0.19 licon, li, mcons, met1
+        box("licon", xc - 0.095, ya + 0.08, xc + 0.095, ya + 2.08)
+        box("li", xc - 0.175, ya, xc + 0.175, ya + 2.16)
+        cuts("mcon", xc - 0.085, ya + 0.08, xc + 0.085, ya + 2.08, 0.17, 0.36)
+        box("m1", xc - 0.125, ya + 0.02, xc + 0.125, ya + 2.14)
+    if j + 1 < len(bseg):                  # join to the next segment at this one's far end
+        ye = byt - bl if j % 2 == 0 else byt - 2.16
+        box("li", xc, ye, xc + RP, ye + 2.16)
+bxr = bx0 + (len(bseg) - 1) * RP
+box("rpm", bx0 - 0.175 - 0.2, byt - bl - 0.46, bxr + 0.175 + 0.2, byt + 0.46)
+box("psdm", bx0 - 0.285, byt - bl - 0.11, bxr + 0.285, byt + 0.11)
+box("npc", bx0 - 0.27, byt - bl - 0.095, bxr + 0.27, byt + 0.095)
+assert byt - bl - 1.0 > cyA - 4.4 - 2.4 + 0.2 and bxr + 1.0 < max(rows[k_].x0 + rows[k_].w for k_ in ORDER) + RM + 0.5
+bwy = top.dbbox().top + 0.6        # the wires' height: above everything drawn so far
+for net, xc, wy in ((BLEED[0], bx0, bwy), (BLEED[2], bxr, bwy + TP)):
+    box("m1", xc - 0.17, byt - 0.6, xc + 0.17, byt - 0.1)
+    cut("via1", xc, byt - 0.35, 0.15)
+    box("m2", xc - 0.16, byt - 0.51, xc + 0.16, wy)
+    hwire(net, wy, xc)
 
 # spine lines and port labels
 for n in SPINE:

@@ -24,7 +24,7 @@ comment "estimated wire load"; they go once the block is drawn.
 | cell | ports (in order) | notes |
 |---|---|---|
 | bias | `IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS` | IBIAS: the bench sources 2 uA into the pin. TEST high: master current from a poly resistor off VREFH. VCM: poly divider VREFL..VREFH, MIM-decoupled, feeds CMFBs and the buffers only. VCMR, VREFR: class-AB buffers of VCM and VREFL (about 35 uA each) that carry the bank reset charge (R1). IB_*: 2 uA each, sourced out |
-| int_core | `INP INN OUTP OUTN TA TB TI VCM VCMR IB ONA ONB ITN CMA CMB VDD VSS` | FD folded-cascode OTA, PMOS inputs about 1000 um2 each, SC-CMFB refreshed from VCMR on CMA (the top wires phasegen's CMAI) and shared on CMB (CMBI) (R13), CM keeper against VCM (R12, R16); switches on INN: TA-INN (ONA), TB-INN (ONB), TI-INN (ITN) |
+| int_core | `INP INN OUTP OUTN TA TB TI VCM VCMR IB ONA ONB ITN CMA CMB VDD VSS` | FD folded-cascode OTA, PMOS inputs about 1000 um2 each, SC-CMFB refreshed from VCMR on CMA (the top wires phasegen's CMAI) and shared on CMB (CMBI) (R13), CM keeper against VCM (R12, R16), a bleed of 1.21 MOhm (tt) from the CMFB node to VBN that the keeper overdrives (the park's DC path, R25, R32); switches on INN: TA-INN (ONA), TB-INN (ONB), TI-INN (ITN) |
 | int_banks | `OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS` | OUTP and OUTN preset to VCMR on PRE (R10); per bank X: C4 (4 pF) TX-BX always, C46 (46 pF) TX to a bottom node switched to BX (R10U) or to VCMR (else); BX-OUTP (ONX); reset TX-VREFR and BX-VCMR (RSTX); Kelvin taps BX-TP and TX-TN (TAPX); band-limit load on OUTP and OUTN (R1N) |
 | injector | `TI VREFR VREFH VREFL IR IBH IBL VDD VSS` | Ctest 1 pF MIM from TI to the bottom node; TI-VREFR (IR), bottom-VREFH (IBH), bottom-VREFL (IBL) |
 | pga_ota | `INP INN OUTP OUTN VCM VCMR IB CMA CMB VDD VSS` | FD folded cascode, same topology as the integrator OTA, SC-CMFB refreshed from VCMR, CM keeper against VCM |
@@ -96,8 +96,8 @@ about 2.5 uA; it is a slow integral term under the switched-capacitor loop.
 
 ![int_core layout](int_core_layout.png)
 
-`layout/int_core.py` (klayout.db, `make layout`) draws int_core flat in one cell, 220.4 x 410.5 um
-(90,471 um2 bounding box). Every block is left-aligned against one routing spine at the left
+`layout/int_core.py` (klayout.db, `make layout`) draws int_core flat in one cell, 220.4 x 412.1 um
+(90,823 um2 bounding box). Every block is left-aligned against one routing spine at the left
 (a met3 line a net, 42 nets at 0.8 um pitch: clocks and switch controls between VDD and VSS, then
 the switched CMFB plates, then the analog nets, OUTP and OUTN either side of CMFB). Each row of
 transistors has a gate channel below it (li stubs to met2 tracks) and a source/drain channel above
@@ -123,11 +123,16 @@ it (met1 strips to met2 tracks); the tracks run left to the spine. Bottom to top
 - Beside the pair, over the PMOS ring: Cs P and N (49.85 um, 5 pF) side by side, Cc P and N
   (35.2 um, 2.5 pF) side by side under them. Each plate has its own met4 wire to the spine; the Cc
   wires pass under and the Cs wires over the span of the INN line.
+- Right of the capacitors: the CMFB bleed (CMFB to VBN, res_high_po_0p35, 12 upright segments of
+  101.05 um in series, 1.21 MOhm at tt), joined as the keeper's stack; both terminals at its top
+  end, two met2 wires above the block to the spine. With the clock stopped every switch on CMFB is
+  off: the bleed gives the park's CMFB node a DC path, and the keeper (75 nA) overdrives it
+  (R25, R32; doc/failures.md).
 
-Sign-off (`signoff run signoff/int_core.toml`, this tree, 2026-12-23): DRC zero errors in
-KLayout's deck and Magic's full rules (antenna and density rules not run); LVS: circuits match
-uniquely (90 devices and 44 nets after parallel devices and series resistors are merged);
-extraction (C only) 5,621 fF of wiring, of which INN 117 fF (the schematic's estimate was 150 fF),
+Sign-off (`signoff run signoff/int_core.toml`, this tree with the bleed, 2026-12-24): DRC zero
+errors in KLayout's deck and Magic's full rules (antenna and density rules not run); LVS: circuits
+match uniquely (91 devices and 44 nets after parallel devices and series resistors are merged);
+extraction (C only) 5,683 fF of wiring, of which INN 117 fF (the schematic's estimate was 150 fF),
 OUTP 220 fF and OUTN 227 fF (estimates 50 fF; 144 and 138 fF of them to CMFB, beside the 2.5 pF Cc);
-intota's DC gain on the extraction 80.42 dB (tt), 82.04 dB (ss_cold), 75.27 dB (ff_hot). The planted
+intota's DC gain on the extraction 80.42 dB (tt), 82.03 dB (ss_cold), 75.29 dB (ff_hot). The planted
 fault tests/faults/layout_pair_finger_wrong_input.patch is caught by LVS.

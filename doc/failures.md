@@ -350,7 +350,8 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   1 us step aliased to +-1 mV, and three points settled 0.1 to 0.6 mV away from the DC sweep's
   figures (the worst point equal; the cause is not found: the DC sweep needs a whole gmin-stepped
   operating point at every point, so its states may differ from the ones reached in time). Not
-  taken: pstat stays a DC sweep; the ripple stands in signoff/pending (park-ripple).
+  taken: pstat stays a DC sweep; the ripple stands in signoff/pending (park-ripple). Settled
+  later as not the loop's: see "The park" below.
 - **pstat cost 60 of CI's 245 CPU-minutes (30 samples of the whole macro, each point a
   gmin-stepped operating point).** Tried: the readout less phasegen, its park levels as
   sources (3.3 times faster, the same ten errors to nine digits at tt without mismatch). Without
@@ -359,7 +360,7 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   settled at -0.94 V of error at E = +430 mV, Iw = -10 uA (another DC solution). The integrator's CMFB sampling node has no DC path in the park (every
   switch on it is off), and two solver paths left one sample's errors up to 0.8 mV apart. Not
   taken: pstat stays the whole macro, which found all 30 in CI; the undefined node stands in
-  signoff/pending (park-state).
+  signoff/pending (park-state). Fixed by a bleed on the CMFB node: see "The park" below.
 
 ## Layout (int_core)
 
@@ -412,3 +413,36 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   latter past gain_10u's +-3 %. Fix: open (signoff/pending, chain10u-settling): the bench is to
   read a settled window (or start the low-pass at its settled level), and the PGA's half-period
   gain and the N tap's share are to be recovered in the circuit.
+
+## The park (R25, R32)
+
+- **The park's CMFB node had no DC path.** With the clock stopped every switch on int_core's CMFB
+  node is off, and only the keeper's current output and the sink gates meet it, so a DC point left
+  it where the solver's path put it (see the pstat entries above). Fix: a bleed from CMFB to VBN,
+  res_high_po_0p35 of 1212.6 um (1.21 MOhm at tt, 1.09 at ff_hot; drawn right of the CMFB capacitors, 12 segments);
+  the keeper (75 nA) overdrives it: the park needs CMFB - VBN of about +-17 mV at Iw = -+10 uA (pstat
+  points, tt, nominal), 14 nA. int_core's signoff run (DRC, LVS, extraction) passes; intota 80.42 dB,
+  stabint 62.84 / 52.87 deg, startup started = 1 (signoff sims, tt, extracted int_core). pstat, tt, 30
+  samples (`signoff sim signoff/fathomreadout.toml pstat --corner tt --samples 30 -j 1`, 39.1
+  CPU-minutes): all 30 figures, -2.63 to +1.99 mV a sample, re_we_error -4.63 / +3.80 mV (mean -/+ 3
+  sigma). The resistor's instance takes a mismatch draw, so every later device draws anew: these are
+  not the 30 samples of the CI run of 2901ec4 (-3.98 / +3.28 mV).
+- **The worst sample's DC state against a power-up transient.** Sample 22 (-2.63 mV, 1 nA range,
+  E = +165 mV, Iw = -1 nA): a copy of its signoff deck (build/pstat30/spec/pstat/tt_sample_22/run.sp,
+  outside CI) with every bench source ramped from 0 over 10 us (the DC value kept for the DC sweep),
+  `tran 10n 600u 0 0.5u uic` after the range's DC sweep, `ngspice -b`, 23 s of CPU. At 600 us (the last
+  100 us moved it 1.2 uV) WE 0.400690 V, RE 0.563054 V, OUTP 0.400484 V, OUTN 0.907709 V, CMFB 0.705065
+  V against the DC point's 0.400687, 0.563054, 0.400485, 0.907711 and 0.705066 V: within 3 uV, and V(RE)
+  - V(WE) within 2 uV. The same sample at 10 uA, E = +430 mV, Iw = -10 uA (49 s): within 2 uV on each
+  node and 5.5 uV on V(RE) - V(WE). The deck's own DC point and pstat's sweep path (the 10 uA and
+  100 nA sweeps first) gave the same voltage on all 3,455 nodes; the deck reads the error against
+  VREFL after its 100 ohm (0.110 mV lower than pstat's, which reads the source).
+- **The park's 1 MHz ripple is not the loop's.** The parked macro (tt, nominal, extracted int_core) at
+  10 uA, E = +430 mV, Iw = -10 uA, scratch copies of pstat's deck: from the DC point, and after a step
+  of Iw from 0 at 5 us, with and without the bleed, at a maximum step of 5 ns and 100 ns (trap; gear at
+  100 ns):
+  no 1 MHz content (under 0.01 uV in WE, 30 to 40 us), and a 100 nA, 0.5 us kick into WE decays with
+  one overshoot of 0.7 % (WE -116 uV, then +0.85 uV 3.5 us later), no ringing. At a 1 us maximum step
+  the solver leaves about 0.5 uV at 0.67 MHz in the error. So the recorded 25 uV ripple was that
+  deck's and its steps' (not kept), not a marginal loop; no bench covers the park in time yet.
+
