@@ -1,40 +1,25 @@
 * fathomreadout: readout, the analog top. Wires the blocks; not a listed cell (the decks
 * .include it, and signoff supplies the leaf cells).
 *
-* WE is the integrator's summing node INN itself (the DDA senses it by a gate). INP of the
-* integrator OTA sits on the quiet VREFL pin net. VOUTP is the PGA OTA's OUTN and VOUTN its
-* OUTP, so that V(VOUTP) - V(VOUTN) = +Iw * Tint / Cint * Cin / Cf for Iw flowing out of WE
-* (doc/blocks.md): the bank's bottom-minus-top voltage rises by Iw*T/Cint, and the PGA gives
-* -(Cin/Cf) times that change on its own OUTP - OUTN.
-* The sequencer's levels (*_L) enter from the logic; CLK is the bench clock pin.
+* Two subcircuits on one netlist of the analog wiring (cells/readout_analog.inc, read into
+* both; the instance names inside are the same in both, xro.xctrl and so on):
+*   readout         the macro's analog top: phasegen and the analog blocks. The sequencer's
+*                   levels (*_L) enter from the logic; CLK is the bench clock pin.
+*   readout_analog  the analog blocks alone, phasegen's outputs (the phase nets) as ports, for
+*                   DC decks that give them as levels (pstat: the park).
+* phasegen is the last instance of readout: the kit's mismatch draws follow the device order,
+* so the analog blocks draw the same sample in both subcircuits, and a change of phasegen's
+* device count moves no analog block's draw.
 .subckt readout WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK
 + ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L VDD VSS
-XBIAS IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS bias
+.include readout_analog.inc
 XPG CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L
 + ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB CMAI CMBI ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
 + VDD VSS phasegen
-* the integrator's CMFB shares its Cs in CMBI, at the make, and refreshes it in CMAI (phasegen)
-XINT VREFL WE OUTP OUTN TA TB TI VCM VCMR IB_INT ONA ONB ITN CMAI CMBI VDD VSS int_core
-XBANK OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS int_banks
-XINJ TI VREFR VREFH VREFL IR IBH IBL VDD VSS injector
-* the PGA OTA's OUTP is the pin VOUTN, its OUTN the pin VOUTP
-XPOTA XP XN VOUTN VOUTP VCM VCMR IB_PGA CMA CMB VDD VSS pga_ota
-XPSC TP TN XP XN VOUTN VOUTP VCMR VREFR AZ REF GB1 GB2 GB3 VDD VSS pga_sc
-XCTRL VSET REB WE VREFL CE IB_CTRL PEN R1N VDD VSS ctrl_amp
-XREB RE REB IB_REBUF PEN VDD VSS re_buf
-* estimated wire loads between the blocks
-Cw1 WE VSS 150f
-Cw2 OUTP VSS 100f
-Cw3 OUTN VSS 100f
-Cw4 TP VSS 80f
-Cw5 TN VSS 80f
-Cw6 TA VSS 40f
-Cw7 TB VSS 40f
-Cw8 TI VSS 40f
-Cw9 VOUTP VSS 200f
-Cw10 VOUTN VSS 200f
-Cw11 VCMR VSS 100f
-Cw12 VREFR VSS 100f
-Cw13 REB VSS 50f
-Cw14 CE VSS 100f
 .ends readout
+
+.subckt readout_analog WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN
++ ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB CMAI CMBI ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN
++ VDD VSS
+.include readout_analog.inc
+.ends readout_analog

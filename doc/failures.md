@@ -446,3 +446,28 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   the solver leaves about 0.5 uV at 0.67 MHz in the error. So the recorded 25 uV ripple was that
   deck's and its steps' (not kept), not a marginal loop; no bench covers the park in time yet.
 
+
+## pstat restructured and the WE sense on 10 uA only (R23, R27)
+
+- **A readout subcircuit of the analog blocks, nested in readout, would have renamed every inner
+  net.** noise1n's .nodeset, the test decks' .ic (xro.xctrl..., xe1.xctrl...) and
+  tools/readout_meas.py's noise shares name the blocks as xro.xctrl, xro.xint; a readout that
+  instantiates a readout_analog subcircuit makes them xro.x....xctrl. Fix: the analog wiring is
+  one file (cells/readout_analog.inc) read into both subcircuits of cells/readout.spice, readout
+  and readout_analog, so the names stay; phasegen is instantiated last, so that the analog
+  blocks draw the same mismatch sample in both (the draws follow the device order) and a change
+  of phasegen's device count moves no analog draw. This moved every analog draw once (pstat and
+  leak16 samples are new draws from this tree on).
+- **A continued DC sweep still solved a whole operating point at every point.** pstat, signoff
+  sim, tt: a path in steps of 1/8 between the twelve points fell back to gmin stepping at all
+  89 points, with itl2 = 500. signoff runs ngspice with ngbehavior=hsa, and in HSPICE
+  compatibility ngspice's dc runs its whole operating point at every sweep point; the same deck
+  outside signoff (no hsa, itl2 = 500) took 5 gmin-stepped points for the 89 (three where a
+  sweep starts, one at each range change). Not fixed: pstat sweeps its twelve points one a step
+  (open, R27).
+- **The error at a DC point moved by up to 0.1 mV with the solver's path.** The same sample and
+  points swept in steps of 1, 1/2, 1/4 and 1/8 (ngspice outside signoff, no hsa, tt, sample 1,
+  default reltol 1e-3): +0.050 to +0.185 mV at E = +430 mV, Iw = +10 uA; at reltol 1e-6 every
+  step size gave the same errors within 0.01 uV. Under signoff (hsa) each point is its own
+  gmin-stepped operating point, and reltol 1e-5 gave the same errors as the default within
+  0.1 uV (2 samples, tt) at 3.5 times the CPU time: pstat keeps the default.
