@@ -471,3 +471,33 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   step size gave the same errors within 0.01 uV. Under signoff (hsa) each point is its own
   gmin-stepped operating point, and reltol 1e-5 gave the same errors as the default within
   0.1 uV (2 samples, tt) at 3.5 times the CPU time: pstat keeps the default.
+
+## The 10 uA test copy after the park (R26, open)
+
+- **The test copy is unbiased through the park, and its int_core VBN then slews for 8 windows.**
+  test10u's deck at ff_hot read over windows 1 to 20 (a scratch copy outside CI with a wider .save
+  and the injector on, off, off, on from window 2; int_core extracted with the bleed, the other
+  blocks schematic; 16.5 CPU-minutes): the test copy's TEST level comes from the sequencer, which
+  holds it low in reset, and its IBIAS pin is open, so its master current is zero until the reset
+  ends (NB 0 V, int_core's VBN at 0.23 V at 18 us). Then NB settles within 0.5 us, but int_core's
+  VBN (IB_INT, about 55 pF of sink gates on 2 uA, about 36 mV/us) reads 0.455, 0.503, 0.561,
+  0.605, 0.644, 0.677 V at the ends of windows 1 to 6 and 0.696 V at window 13 (a tail of about
+  3 windows, 4 us); its CMFB node lags it by 250 mV (window 3), 104 mV (window 6), 9.8 mV (window
+  10), 1.9 mV (window 13), and the output CM sits near 1.02 V in windows 6 and 7. VREFR, VCMR
+  and IB_PGA settle within window 1. The external copies are biased from the bench all along.
+- **A start-up boost on IB_INT (trial, not kept).** In bias: two of int_core's 8/16 sink units on
+  IB_INT against one 2 uA PMOS unit detect a VBN below its level and switch six more PMOS units
+  (12 uA) into IB_INT. Block trial (bias and extracted int_core, ff_hot, clock stopped): VBN
+  within 4 mV of its level 5 us after TEST rose (52 mV short then without the boost, within 1 mV
+  after 9 us). test10u (signoff sims, int_core
+  extracted with the bleed): -1.39 % at tt, 12.4 CPU-minutes, and -1.62 % at ff_hot, 12.1
+  CPU-minutes, against -1.19 and -2.16 % in the CI run of 2901ec4 (no bleed, no boost). Not kept:
+  the row is still missed at both corners, and what is left is not the park: over windows 13 to
+  19 of the first scratch run each window read about 0.3 to 0.5 mV (1.5 to 2.5 % of the 19.5 mV
+  packet) more after an injector-on window than after an off one (on after on 19.79 and 19.98 mV
+  against 19.25 and 19.53 after off; off after on +0.32 and +0.43 mV, after off -0.08 mV), and the
+  on, off, off, on reads take half of such a carry-over into the figure. Open: the carry-over's
+  cause; the bias in reset in test mode (a TEST level that the sequencer keeps through reset, or a
+  start-up boost, together with a pstat rerun, since devices added in bias give every later
+  device new mismatch draws).
+
