@@ -489,7 +489,9 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   IB_INT against one 2 uA PMOS unit detect a VBN below its level and switch six more PMOS units
   (12 uA) into IB_INT. Block trial (bias and extracted int_core, ff_hot, clock stopped): VBN
   within 4 mV of its level 5 us after TEST rose (52 mV short then without the boost, within 1 mV
-  after 9 us). test10u (signoff sims, int_core
+  after 9 us). The scratch run with the boost (ff_hot, 17.5 CPU-minutes): VBN 0.676 V at the end of
+  window 1 (0.455 V without), CMFB - VBN -27 mV at window 3 and -2.7 mV at window 9, but the output
+  CM still near 1.18 V in windows 2 and 3 (the CMFB's own recovery). test10u (signoff sims, int_core
   extracted with the bleed): -1.39 % at tt, 12.4 CPU-minutes, and -1.62 % at ff_hot, 12.1
   CPU-minutes, against -1.19 and -2.16 % in the CI run of 2901ec4 (no bleed, no boost). Not kept:
   the row is still missed at both corners, and what is left is not the park: over windows 13 to
