@@ -52,7 +52,7 @@ Cpr pr 0 16p
 * ---- potentiostat loop for the RE-to-WE error (ctrl_amp, re_buf, bench cell) ----
 Vset vs 0 {vrl}
 Rset vs vset 100
-XCA vset reb we vrefl ce ibc_d vdd 0 vdd 0 ctrl_amp
+XCA vset reb we vrefl ce ibc_d vdd 0 0 vdd 0 ctrl_amp
 XRB re reb ibr_d vdd vdd 0 re_buf
 * bench cell: CE -Rce- solution -Rs- interface -(Rct || Cdl || Iw)- WE; RE from the solution via 10 k
 Rce ce sol 1k

@@ -12,6 +12,14 @@ chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
 * from the operating point (the co-simulated logic has no state before its first event).
 * The cell currents start at zero and ramp up between 1 and 2 us, once the reset holds WE
 * (at the operating point no bank is online and WE is not held).
+* Settled reads (R20): the gain is read on the window presented at DVALID's tenth fall (the
+* tenth valid window, [e11, e12], 13.75 us after the clock starts), with the eighth and ninth
+* beside it. After the park the control amplifier's WE-sense low-pass (46 kHz, 3.4 us) moves RE from
+* the park's level of WE to the running one, and Cdl times that move is read as current: the
+* second window, which this deck read before, was off by +1.4 % (tt) and +1.1 % (ss_cold). In a
+* longer variant of this deck that read 22 windows (signoff sim, tt and ss_cold, int_core
+* extracted, the 46 kHz low-pass), the tenth window's error lay within 0.024 % (tt) and 0.078 %
+* (ss_cold) of the 22nd's, five low-pass time constants later (doc/design_review.rst, R20).
 * KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
 * the solver changes, no tolerance
 .options klu
@@ -54,23 +62,25 @@ CADCNM VOUTNM 0 2p
 .save v(VDD) v(VOUTP) v(VOUTN) v(VOUTPM) v(VOUTNM) v(DVALID) v(WE) v(WEM) v(xp.vcmr) v(xp.vrefr)
 + v(VREFL) v(xp.vcm) i(VCU)
 .control
-tran 2n 23.65u 0 50n
+tran 2n 33.7u 0 50n
 let vsup = vecmax(v(VDD))
 let h = vsup/2
 let vout = v(VOUTP) - v(VOUTN)
 let voutm = v(VOUTPM) - v(VOUTNM)
 meas tran icu avg i(VCU) from=300n to=1000n
-meas tran vhi find vout when v(DVALID)=$&h fall=2
-meas tran vlo find voutm when v(DVALID)=$&h fall=2
-meas tran vhi1 find vout when v(DVALID)=$&h fall=1
-meas tran vlo1 find voutm when v(DVALID)=$&h fall=1
-meas tran tfall2 when v(DVALID)=$&h fall=2
+meas tran vhi find vout when v(DVALID)=$&h fall=10
+meas tran vlo find voutm when v(DVALID)=$&h fall=10
+meas tran vhi9 find vout when v(DVALID)=$&h fall=9
+meas tran vlo9 find voutm when v(DVALID)=$&h fall=9
+meas tran vhi8 find vout when v(DVALID)=$&h fall=8
+meas tran vlo8 find voutm when v(DVALID)=$&h fall=8
+meas tran tfall2 when v(DVALID)=$&h fall=10
 * buffer deviation from their inputs at the end of the reset (just before e4)
 meas tran vcmr_e find v(xp.vcmr) at=22.99u
 meas tran vcm_e find v(xp.vcm) at=22.99u
 meas tran vrefr_e find v(xp.vrefr) at=22.99u
 meas tran vrefl_e find v(VREFL) at=22.99u
-if (icu < 0 & tfall2 > 23u)
+if (icu < 0 & abs(tfall2 - 33.625u) < 0.1u)
   let cu = -icu/1e6
   let cint = 50*cu
   let cin = 2*cu
@@ -85,6 +95,10 @@ if (icu < 0 & tfall2 > 23u)
   echo "i_lo_10u = -1e-05"
   echo "v_hi_10u = $&vhi"
   echo "v_lo_10u = $&vlo"
+  echo "v_hi_w9_10u = $&vhi9"
+  echo "v_lo_w9_10u = $&vlo9"
+  echo "v_hi_w8_10u = $&vhi8"
+  echo "v_lo_w8_10u = $&vlo8"
   echo "vcmr_dev_mv = $&dcm"
   echo "vrefr_dev_mv = $&dref"
 else

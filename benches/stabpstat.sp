@@ -3,18 +3,19 @@
 *
 * Loop broken at CE (ctrl_amp's output) with a Tian double-injection probe (series voltage source
 * Vi, current source Ii into the driver side), the same measurement code as stab_check.sp.
-* Input modes: WE sense on (R10U high, the 10 uA range) and off (R10U low, 100 nA and 1 nA,
-* R23). WE is held by a stand-in for the integrator's input impedance, Zin = (CL + Cint)/(Cint*Gm)
-* up to Gm/(2 pi CL) and the series Cint, CL above it (R15, R18): sense on, 0 (ideal),
-* 2.8 kOhm || 32 pF and 5 kOhm || 18 pF (10 uA range); sense off, 0, 8.5 kOhm || 1 pF (100 nA at
-* x2), 36 kOhm || 2.5 pF (100 nA at x16) and 110 kOhm || 4 pF (1 nA, 80 pF band-limit load).
-* Each at E = -100, 0, +430 mV; the worst margin of each mode and of all is printed.
+* Input modes: WE sense on with the 46 kHz low-pass (R1N low, R10U high: the 10 uA range), on with
+* the 4.6 kHz low-pass (R1N low, R10U low: 100 nA) and off (R1N high: 1 nA). WE is held by a
+* stand-in for the integrator's input impedance, Zin = (CL + Cint)/(Cint*Gm) up to Gm/(2 pi CL)
+* and the series Cint, CL above it (R15, R18): 10 uA, 0 (ideal), 2.8 kOhm || 32 pF and
+* 5 kOhm || 18 pF; 100 nA, 0, 8.5 kOhm || 1 pF (x2) and 36 kOhm || 2.5 pF (x16); 1 nA, 0 and
+* 110 kOhm || 4 pF (80 pF band-limit load). Each at E = -100, 0, +430 mV; the worst margin of
+* each mode (sense on: 10 uA and 100 nA; off) and of all is printed.
 * Noise: .noise with the loop closed, WE ideal, the cell's resistors noiseless, VSET and VREFL
 * through their 100 Ohm (counted): V(RE) - V(WE) at 10 Hz and 1 kHz, far under the crossover,
 * so the output is the potentiostat's input noise referred to RE - WE.
 * Bench-only: supply, VSET and VREFL sources through 100 Ohm, 2 uA into each IB, the bench cell
 * (plain R and C), the probe, the Zin stand-in.
-.param vrl=0.40 e=0 r10u=1 rzin=1 czin=1f
+.param vrl=0.40 e=0 r1n=0 r10u=1 rzin=1 czin=1f
 Vdd vdd 0 {vdd}
 Vrl rl 0 {vrl}
 Rrl rl vrefl 100
@@ -22,8 +23,9 @@ Vset vs 0 dc {vrl+e} ac 0
 Rset vs vset 100
 Ibc 0 ibc 2u
 Ibr 0 ibr 2u
+Vr1n r1n 0 {r1n*vdd}
 Vr10u r10u 0 {r10u*vdd}
-XCA vset reb we vrefl ce ibc vdd r10u vdd 0 ctrl_amp
+XCA vset reb we vrefl ce ibc vdd r1n r10u vdd 0 ctrl_amp
 XRB re reb ibr vdd vdd 0 re_buf
 * probe at the break point: driver side ce, load side cel
 Vi ce cel dc 0 ac 0
@@ -47,43 +49,57 @@ let nbad = 0
 op
 let ica = -i(vdd)*1e6
 echo "supply current, ctrl_amp and re_buf with the IB inputs: $&ica uA"
-foreach cs 1 2 3 4 5 6 7
+foreach cs 1 2 3 4 5 6 7 8
   if $cs = 1
+    set r1nv = 0
     set r10uv = 1
     set rz = 1
     set cz = 1e-15
   end
   if $cs = 2
+    set r1nv = 0
     set r10uv = 1
     set rz = 2.8e3
     set cz = 32e-12
   end
   if $cs = 3
+    set r1nv = 0
     set r10uv = 1
     set rz = 5e3
     set cz = 18e-12
   end
   if $cs = 4
+    set r1nv = 0
     set r10uv = 0
     set rz = 1
     set cz = 1e-15
   end
   if $cs = 5
+    set r1nv = 0
     set r10uv = 0
     set rz = 8.5e3
     set cz = 1e-12
   end
   if $cs = 6
+    set r1nv = 0
     set r10uv = 0
     set rz = 36e3
     set cz = 2.5e-12
   end
   if $cs = 7
+    set r1nv = 1
+    set r10uv = 0
+    set rz = 1
+    set cz = 1e-15
+  end
+  if $cs = 8
+    set r1nv = 1
     set r10uv = 0
     set rz = 110e3
     set cz = 4e-12
   end
   foreach ev -0.1 0 0.43
+    alterparam r1n = $r1nv
     alterparam r10u = $r10uv
     alterparam rzin = $rz
     alterparam czin = $cz
@@ -123,14 +139,14 @@ foreach cs 1 2 3 4 5 6 7
       let k = k + 1
     end
     let a0db = db(tm[0])
-    echo "case R10U $r10uv Zin $rz || $cz E $ev: crossings $&nx, margin $&pmw deg at $&fcw Hz, T(1 mHz) $&a0db dB"
+    echo "case R1N $r1nv R10U $r10uv Zin $rz || $cz E $ev: crossings $&nx, margin $&pmw deg at $&fcw Hz, T(1 mHz) $&a0db dB"
     if nx = 0
       let nbad = nbad + 1
     end
     if pmw < pmworst
       let pmworst = pmw
     end
-    if $r10uv = 1
+    if $r1nv = 0
       if pmw < pmon
         let pmon = pmw
       end
@@ -152,8 +168,9 @@ echo "pm_deg = $&pmworst"
 alterparam rzin = 1
 alterparam czin = 1e-15
 alterparam e = 0
-foreach r10uv 0 1
-  alterparam r10u = $r10uv
+foreach r1nv 1 0
+  alterparam r1n = $r1nv
+  alterparam r10u = 0
   reset
   noise v(re, we) vset dec 10 1 100k
   setplot previous
@@ -165,7 +182,7 @@ foreach r10uv 0 1
   end
   let en10 = onoise_spectrum[10]*1e9
   let en1k = onoise_spectrum[30]*1e9
-  if $r10uv = 0
+  if $r1nv = 1
     echo "en_off_10hz_nv = $&en10"
     echo "en_off_1khz_nv = $&en1k"
   else

@@ -16,7 +16,7 @@ Vset vs 0 {vrl+e}
 Rset vs vset 100
 Ibc 0 ibc 2u
 Ibr 0 ibr 2u
-XCA vset reb we vrefl ce ibc vdd 0 vdd 0 ctrl_amp
+XCA vset reb we vrefl ce ibc vdd 0 vdd vdd 0 ctrl_amp
 XRB re reb ibr vdd vdd 0 re_buf
 * the cell's solution node is driven here (AC stimulus) at the level the loop would hold: VSET
 Vsol sol 0 dc {vrl+e} ac 1

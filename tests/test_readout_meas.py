@@ -316,9 +316,17 @@ def test_missing_log_fails():
 def test_chain10u_case_known_answer():
     # tests/cases/chain10u_ideal.log: a 10 uA range run with an exact equation-(1) gain
     v = rm.read_values(os.path.join(CASES, "chain10u_ideal.log"))
-    (name, err), = rm.bench_chain10u(v)
-    assert name == "gain_err_pct"
-    assert err == pytest.approx(0.0, abs=1e-6)
+    figs = rm.bench_chain10u(v)
+    assert [n for n, _ in figs] == ["gain_err_pct", "err_w8_pct", "err_w9_pct"]
+    figs = dict(figs)
+    assert figs["gain_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    # the windows before the read, each against equation (1): a swap would show
+    assert figs["err_w8_pct"] == pytest.approx(-1.0)
+    assert figs["err_w9_pct"] == pytest.approx(0.5)
+    # a log without the earlier windows fails
+    w = {k: x for k, x in v.items() if "_w8_" not in k}
+    with pytest.raises(rm.MeasError):
+        rm.bench_chain10u(w)
 
 
 def test_chain3_worst_both_orders():

@@ -205,8 +205,17 @@ def _range_error(v, tag):
 
 
 def bench_chain10u(v):
+    """The read window's error (the row) and the two windows before it, which show that the
+    read is settled (R20): each against equation (1) at the corner's capacitors."""
     err = _range_error(v, "10u")
-    return [("gain_err_pct", err)]
+    out = [("gain_err_pct", err)]
+    for w in ("w8", "w9"):
+        fs, cint, cin, cf, v_hi, v_lo, i_hi, i_lo = need(
+            v, "fs_10u", "cint_10u", "cin_10u", "cf_10u", f"v_hi_{w}_10u", f"v_lo_{w}_10u",
+            "i_hi_10u", "i_lo_10u")
+        out.append((f"err_{w}_pct",
+                    gain_error_pct(v_hi, v_lo, i_hi, i_lo, ideal_gain(fs, cint, cin, cf))))
+    return out
 
 
 def bench_chain100n(v):

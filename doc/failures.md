@@ -503,3 +503,23 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   start-up boost, together with a pstat rerun, since devices added in bias give every later
   device new mismatch draws).
 
+
+## The WE sense on 100 nA (R23)
+
+- **With the WE sense off on 100 nA, test_gain_100n read +1.3 % (a row met before).** test100n,
+  tt, a variant of the deck that read twelve windows from window 2 (signoff sim, int_core
+  extracted, ctrl_amp with the pair steered out on R10U low): the external copies' gain settled
+  by window 4, at 4.94e6 V/A against about 4.99e6 with the sense on (the landed tree's same
+  variant), and the test-mode error read +1.70, +1.28 and +1.30 % over its three sets of four
+  windows. Cause: with the sense off the loop holds RE against VSET alone, so the interface sits
+  Iw * Zin off WE's mean (Zin about 8.5 kOhm at x2, 35 kOhm at x16), and the cell's Rct (1 MOhm)
+  carries Iw * Zin / Rct of the current past the integrator: 0.85 % of the gain at x2, several %
+  at x16. The review's case (R23) weighed Iw * Zin against the RE-to-WE row only. Fix: the pair
+  stays in on 100 nA (off on 1 nA only, as before), with the 4.6 kHz low-pass there; on 10 uA a
+  switch shorts most of RF, so the low-pass is 46 kHz on that range alone (cells/ctrl_amp.spice).
+  stabpstat: 77.18 / 83.19 / 68.47 deg at tt / ss_cold / ff_hot in the three modes (signoff sim).
+  R23's tail after a step on 100 nA stays as it was (open in doc/design_review.rst).
+- **A shorter start-up reset failed.** startup with RST_N released at 30 us instead of 230 us
+  (the 10 uA low-pass now 3.4 us): RE read 194 to 284 mV off VSET at 36.7 us at every corner
+  (signoff sim): something other than the low-pass still settles after the supply ramp (not
+  found). The bench keeps 230 us.
