@@ -8,6 +8,8 @@
 #                   int_core's sub-blocks for stabint
 #   make layout-png doc/int_core_layout.png from that GDS
 #   make plots      the datasheet's plots from the benches' and the model's output (doc/*.png)
+#   make budget [SCALE=x]  the CI budget by deck from the last make test's runs (tools/ci_budget.py):
+#                   windows, CPU-seconds a window, CPU-minutes, and scaled by SCALE to another machine
 #   make results RUN="..."  the results table of doc/datasheet.md and README.md from the last
 #                   `make test` (build/signoff/fathomreadout/spec), labelled with RUN
 SHELL := /bin/bash
@@ -20,7 +22,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLPY ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all rtl layout layout-png check pytest seqbench seqreset seqflow test signoff chain crossings clean \
-	plots noise-png results
+	plots noise-png results budget
 
 all: rtl
 
@@ -76,6 +78,9 @@ plots: noise-png layout-png
 results:
 	@test -n "$(RUN)" || { echo 'make results: name the run, RUN="CI run of COMMIT, DATE"'; exit 1; }
 	$(PYTHON) tools/results_table.py signoff/fathomreadout.toml $(SPEC) "$(RUN)" doc/datasheet.md README.md
+
+budget:
+	$(PYTHON) tools/ci_budget.py $(BUILD)/signoff tools/ci_windows.txt $(or $(SCALE),1)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -17,9 +17,10 @@ chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
 * beside it. After the park the control amplifier's WE-sense low-pass (46 kHz, 3.4 us) moves RE from
 * the park's level of WE to the running one, and Cdl times that move is read as current: the
 * second window, which this deck read before, was off by +1.4 % (tt) and +1.1 % (ss_cold). In a
-* longer variant of this deck that read 22 windows (signoff sim, tt and ss_cold, int_core
-* extracted, the 46 kHz low-pass), the tenth window's error lay within 0.024 % (tt) and 0.078 %
-* (ss_cold) of the 22nd's, five low-pass time constants later (doc/design_review.rst, R20).
+* longer variant of this deck that read 22 windows (signoff sim of each corner, int_core
+* extracted), the tenth window's error lay within 0.033 % (tt), 0.086 % (ss_cold) and 0.025 %
+* (ff_hot) of the 22nd's, 15 us (4.4 low-pass time constants) later, where windows 20 to 22
+* agreed within 0.01 % (doc/design_review.rst, R20).
 * KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
 * the solver changes, no tolerance
 .options klu

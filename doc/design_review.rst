@@ -1,7 +1,7 @@
 fathomreadout: design review table
 ==================================
 
-Every finding of the reviews of the design (R1 to R19) and the project's own review cases,
+Every finding of the reviews of the design (R1 to R32) and the project's own review cases,
 each with its fix, the test or run that shows it, and its result now. Figures are from the
 schematic of every block but int_core, which every bench that includes it simulates extracted
 from its drawn layout (C only), from ``signoff sim`` runs of the benches named at the corner
@@ -173,6 +173,95 @@ limit.**
 - Result now: one break and one make at every edge at tt, ss_cold and ff_hot (chain100n and
   phasegen); overlap 0.016 to 0.020 of VDD^2 in chain100n (a whole signoff run of the merged
   tree before commit 75679a5, int_core extracted), under 0.006 before the layout merge.
+
+Third round: the landed circuit (R20 to R27) and the review of its fixes (R28 to R32)
+---------------------------------------------------------------------------------------
+
+**R20. The 10 uA gain was read while the cell still settled.**
+
+- Fix: the WE-sense low-pass is 46 kHz on the 10 uA range (a switch shorts 0.77 of RF's
+  0.86 MOhm on R10U, ``cells/ctrl_amp.spice``), so the interface settles ten times faster after
+  the park; chain10u reads the tenth valid window, with the eighth and ninth printed beside it
+  (``benches/chain10u.sp``). No level is typed in or preset: a trial that preset the low-pass
+  from the mean of WE over an early window (a bench sample-and-hold in the same run) left the
+  reads moving for five more windows, and a two-pass deck (alterparam and reset) cannot rerun
+  the co-simulated sequencer ("This VVP simulation has already run").
+- Test: gain_10u at every corner on the tenth window; a long variant of the deck reading 22
+  windows at each corner, outside CI (a copy of the deck with ``tran 2n 48.65u 0 50n`` and a
+  measure a window, ``signoff sim signoff/fathomreadout.toml chain10u --corner C``).
+- Result now: the tenth window read -2.130 / -2.361 / -1.830 % at tt / ss_cold / ff_hot, and the
+  22nd -2.162 / -2.447 / -1.855 % (15 us, 4.4 low-pass time constants later; windows 20 to 22
+  within 0.01 %): the CI read is within 0.033 / 0.086 / 0.025 % of the settled one. The
+  second window, read before, was 1 to 1.4 % higher. gain_10u in the CI run: see the README.
+- Open: chain3's 10 uA segment and test10u's external copies read earlier windows (chain3 its
+  fifth valid window, test10u windows 10 to 13); chain3 is not extended (CI time).
+
+**R21. The PGA lost about 1 % of gain at full-scale swing.** Open (the next issue's work): no
+change to pga_ota or int_core's swing; no pga_tb row yet.
+
+**R22. Every plate that meets INN carried V(INN) - VREFR into it.** Open: a first cut of the
+VREFR servo (R28's form) made leak16 worse (15.4 to 92.4 pA over 6 samples at ff_hot) and left
+chain100n x16 at -3.06 % at tt; not taken (``doc/failures.md``, ``signoff/pending``
+vrefr-servo). The N side still taps 4 pF at x8 and x16.
+
+**R23. The low-passed WE sense turned a change of current into a tail.**
+
+- Fix on 10 uA: the 46 kHz low-pass (R20) shortens the tail tenfold.
+- Not taken on 100 nA: with the WE-sense pair out on 100 nA the interface sits Iw * Zin off WE's
+  mean and the cell's Rct carries Iw * Zin / Rct past the integrator: test100n read +1.70,
+  +1.28 and +1.30 % over three sets of four windows at tt (a row met before), the external gain
+  0.9 % under the sense-on tree's. The pair stays in on 100 nA with the 4.6 kHz low-pass.
+- Test: stabpstat in three modes (10 uA, 100 nA, 1 nA) at every corner; pstat with 100 nA at
+  x2 (+-100 nA) and x16 (+-12.5 nA).
+- Result now: stabpstat 77.18 / 83.19 / 68.47 deg at tt / ss_cold / ff_hot (signoff sim);
+  re_we_error in the CI run (README). Open: the 100 nA tail (``signoff/pending``, r23-sense-100n).
+
+**R24. No block of the 1 nA noise estimate was within its share.** Open (the next issue's work).
+
+**R25. In the park the integrator's CMFB node had no DC path.**
+
+- Fix: a 1.21 MOhm bleed (res_high_po) from the CMFB node to VBN, which the keeper (75 nA)
+  overdrives; drawn right of the CMFB capacitors (``cells/int_core.spice``,
+  ``layout/int_core.py``; int_core's DRC and LVS clean).
+- Test: pstat at 30 samples; the worst sample's DC point against a transient from power-up;
+  the park's ripple in a transient at its worst point.
+- Result now: pstat (signoff sim, 30 samples, tt) -4.63 / +3.80 mV with the whole macro,
+  all 30 found; the worst sample's power-up transient within 3 uV of its DC point on WE, RE,
+  OUTP, OUTN and CMFB; no 1 MHz ripple (under 0.01 uV in WE): the 25 uV seen before came from
+  the earlier deck's steps (``doc/failures.md``, "The park"). pstat now runs the readout less
+  phasegen (``cells/readout_analog.inc``).
+
+**R26. On 10 uA the test copy was still recovering from the park when read.**
+
+- Found: int_core's VBN (IB_INT) in the test copy: the copy has no bias in the park (TEST low
+  in reset, IBIAS open), and VBN slews for about 8 windows at ff_hot after the park ends.
+- Trial (not taken): a start-up boost in bias brought VBN up within a window; test10u still read
+  -1.39 % (tt) and -1.62 % (ff_hot). A carry-over of 1.5 to 2.5 % of the packet from an
+  injector-on window into the next window is left, cause not found (``doc/failures.md``).
+- Result now: test_gain_10u open (``signoff/pending``); one recorded attempt of this round.
+
+**R27, R31. CI was more than twice over its means; the listed cuts did not close it.**
+
+- Cuts made: pstat runs the readout less phasegen, its points in one DC sweep of a path variable
+  (34.5 CPU-seconds a sample against 78 for the whole macro, signoff sim of 2 and 5 samples,
+  tt). The low-pass speeds (R20) let chain10u read a settled window, which costs more windows
+  (12.6 against 4.5).
+- Not made: a shorter start-up reset (RE still 194 to 284 mV off at 36.7 us with the reset at
+  30 us); reading the 1 kHz leakage window after 10 us windows (21.8 against 18.5 pA at ff_hot:
+  the history moves the read); simulator options (trtol and itl4 changed nothing, bypass moved the
+  gain by 8 %, gear took 1.3 times as long, xmu moved the reads by 0.1 %).
+- Test: ``.ci/run`` prints the slowest runs and the budget by deck (``tools/ci_budget.py``:
+  windows, CPU-seconds a window, CPU-minutes).
+- Result now: CI_BUDGET_RESULT
+
+**R28. A slow VREFR servo read wrong after every change.** Open with R22.
+
+**R29. A 60 dB gain floor cannot give the PGA 0.3 % at x16.** Open (the next issue's work).
+
+**R30. Area alone cannot bring the potentiostat and int_core to their noise shares.** Open (the
+next issue's work).
+
+**R32. Holding the refresh on does not define the park's CMFB node.** Fixed by R25's bleed.
 
 The project's own review cases
 ------------------------------

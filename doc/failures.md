@@ -523,3 +523,19 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   (the 10 uA low-pass now 3.4 us): RE read 194 to 284 mV off VSET at 36.7 us at every corner
   (signoff sim): something other than the low-pass still settles after the supply ramp (not
   found). The bench keeps 230 us.
+
+## The VREFR servo (R22, R28): a first cut, not taken
+
+- **A first cut of the servo made leak16 worse and left chain_100n at x16 past 3 %.** The cut (a
+  branch outside the tree): an auto-zeroed switched-capacitor integrator in bias moved VREFR's
+  input by alpha of V(INN) - VREFR at each window's end (1, 3 and 4 pF sampling capacitors, an
+  8 pF transfer and a 2 pF hold; alpha 1/8 on 1 nA, 1/2 on 100 nA, 1 in the first window after a
+  change or the park), the hold tracking INN in the park; phasegen derived the first-window level
+  from the levels it holds; pga_sc tapped its whole N-side Cin at x8 and x16. Figures (signoff
+  sims): chain100n at tt x16 -3.06 %, x2 +1.00 %, V(INN) - VREFR within 0.18 mV at the reads,
+  x16 output offset -39 mV; leak16 at ff_hot 15.4 to 92.4 pA over 6 samples (5 over 20 pA,
+  against 1.7 to 31.7 pA without the servo); leak 15.8 pA. Causes seen: leak16 reads the second
+  window after the park, so the first-window step (alpha = 1) moves VREFR inside the read window
+  and CDS reads Cint times that move; at x16 INN creeps after each current step by about half
+  its remaining move per window and VREFR follows it, so the reads still move three windows
+  after a step. Not taken; the servo stays open (signoff/pending, vrefr-servo).
