@@ -252,7 +252,17 @@ vrefr-servo). The N side still taps 4 pF at x8 and x16.
   gain by 8 %, gear took 1.3 times as long, xmu moved the reads by 0.1 %).
 - Test: ``.ci/run`` prints the slowest runs and the budget by deck (``tools/ci_budget.py``:
   windows, CPU-seconds a window, CPU-minutes).
-- Result now: CI_BUDGET_RESULT
+- Result now: the CI run of 1221952 on a clean clone took 33 min 3 s on 8 cores and 201.0
+  CPU-minutes by tools/slowest.py (test10u 37.8, test100n 32.4, test1n 27.4, chain10u 20.7, pstat
+  19.0, chain3 15.5, chain100n 13.6, step 10.9, leak16 6.8, startup 5.2, others 11.7). Scale to
+  the machine that counted 431.6 for the landed tree: test10u at tt of the landed tree and of this
+  one, side by side on this machine, 11.6 CPU-minutes each; that machine's test10u runs averaged
+  22.0 (1.90 times), and this run's own test10u at tt took 12.5 under CI's load (1.76 times): 354
+  to 381 CPU-minutes there, against 431.6, still over 150 (``signoff/pending``, ci-budget). The
+  three test decks (three macros each, 8.6 to 14.6 windows) take half of it; every whole-circuit
+  window costs 13 to 64 CPU-seconds, nearly all of it in the few nanoseconds after each clock edge
+  (a profile of chain10u at tt, five windows: 1,398 of 2,935 timepoints lie within 5 ns after
+  CLK's rising edges and 15 ns after its falling ones).
 
 **R28. A slow VREFR servo read wrong after every change.** Open with R22.
 

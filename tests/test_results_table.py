@@ -147,3 +147,18 @@ def test_replace_between_markers_and_missing_markers_fail(proj):
     r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "results_table.py"),
                         "top.toml", "spec", "run X", str(bare)], capture_output=True, text=True)
     assert r.returncode == 1
+
+
+def test_include_beside_the_including_file(proj):
+    # cells/top.spice reads its wiring from cells/wiring.inc by a bare name, as ngspice finds it;
+    # a file of that name at the root (a decoy without int_core) must not be taken instead
+    (proj / "cells").mkdir()
+    (proj / "cells" / "top.spice").write_text(".subckt top a b\n.include wiring.inc\n.ends top\n")
+    (proj / "cells" / "wiring.inc").write_text("xi a b int_core\n")
+    (proj / "wiring.inc").write_text("xr a b pga_ota\n")
+    (proj / "deep.sp").write_text("deep\n.include cells/top.spice\nx1 n1 n2 top\n")
+    benches = {"deep": {"deck": "deep.sp"}}
+    assert rt.source("deep", benches, ("int_core", "pga_ota")) == "ext+sch"
+    # with the sibling gone, the root's file is read, which holds no int_core
+    (proj / "cells" / "wiring.inc").unlink()
+    assert rt.source("deep", benches, ("int_core", "pga_ota")) == "sch"

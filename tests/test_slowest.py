@@ -7,17 +7,12 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, HERE)
 
 import slowest  # noqa: E402
+from runfolders import make_run  # noqa: E402
 
 
-def make_run(base, rel, start, end):
-    d = base / rel
-    d.mkdir(parents=True)
-    (d / "run.sp").write_text("x")
-    (d / "run.log").write_text("y")
-    os.utime(d / "run.sp", (start, start))
-    os.utime(d / "run.log", (end, end))
 
 
 def test_known_times_in_both_orders(tmp_path):

@@ -57,7 +57,8 @@ DECK = r'''{name}: test-mode gain against external-current gain, {rname} range
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
-* XE1 and XE0 start with the control amplifier's WE-sense low-pass (CF, 35 us) on VREFL, near
+* XE1 and XE0 start with the control amplifier's WE-sense low-pass (CF: 34 us on 100 nA, 3.4 us
+* on 10 uA) on VREFL, near
 * the level it settles to: from the operating point (no bank online, INN left where the
 * solver puts it) it took 20 windows at 100 kHz, drawn out of the summing node. XT's CF is
 * held on VREFL in test mode (ctrl_amp).

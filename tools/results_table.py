@@ -60,14 +60,17 @@ def load_config(path):
 
 
 def _deck_text(path, seen=None):
-    """A deck's text with the files it .includes (relative to the project's root)."""
+    """A deck's text with the files it .includes: a name is looked for beside the including file
+    first, as ngspice does, then from the project's root."""
     seen = seen if seen is not None else set()
     if path in seen or not os.path.isfile(path):
         return ""
     seen.add(path)
     text = open(path, encoding="utf-8", errors="replace").read()
     for m in re.finditer(r"^\.include\s+\"?([^\s\"]+)", text, re.M | re.I):
-        text += _deck_text(m.group(1), seen)
+        name = m.group(1)
+        beside = os.path.join(os.path.dirname(path), name)
+        text += _deck_text(beside if os.path.isfile(beside) else name, seen)
     return text
 
 
