@@ -226,7 +226,8 @@ vrefr-servo). The N side still taps 4 pF at x8 and x16.
 - Test: pstat at 30 samples; the worst sample's DC point against a transient from power-up;
   the park's ripple in a transient at its worst point.
 - Result now: pstat (signoff sim, 30 samples, tt) -4.63 / +3.80 mV with the whole macro,
-  all 30 found; the worst sample's power-up transient within 3 uV of its DC point on WE, RE,
+  all 30 found; -3.90 / +3.17 mV with the readout less phasegen and the 100 nA points of R23
+  (CI run of 1221952); the worst sample's power-up transient within 3 uV of its DC point on WE, RE,
   OUTP, OUTN and CMFB; no 1 MHz ripple (under 0.01 uV in WE): the 25 uV seen before came from
   the earlier deck's steps (``doc/failures.md``, "The park"). pstat now runs the readout less
   phasegen (``cells/readout_analog.inc``).
