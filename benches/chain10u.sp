@@ -16,7 +16,8 @@ chain10u: whole circuit, 10 uA range at +-full scale, gain against equation (1)
 * tenth valid window, [e11, e12], 13.75 us after the clock starts), with the eighth and ninth
 * beside it. After the park the control amplifier's WE-sense low-pass (46 kHz, 3.4 us) moves RE from
 * the park's level of WE to the running one, and Cdl times that move is read as current: the
-* second window, which this deck read before, was off by +1.4 % (tt) and +1.1 % (ss_cold). In a
+* second window, which this deck read before, was off by +1.45 % (tt), +1.06 % (ss_cold) and
+* +1.32 % (ff_hot). In a
 * longer variant of this deck that read 22 windows (signoff sim of each corner, int_core
 * extracted), the tenth window's error lay within 0.033 % (tt), 0.086 % (ss_cold) and 0.025 %
 * (ff_hot) of the 22nd's, 15 us (4.4 low-pass time constants) later, where windows 20 to 22

@@ -192,7 +192,7 @@ Third round: the landed circuit (R20 to R27) and the review of its fixes (R28 to
 - Result now: the tenth window read -2.130 / -2.361 / -1.830 % at tt / ss_cold / ff_hot, and the
   22nd -2.162 / -2.447 / -1.855 % (15 us, 4.4 low-pass time constants later; windows 20 to 22
   within 0.01 %): the CI read is within 0.033 / 0.086 / 0.025 % of the settled one. The
-  second window, read before, was 1 to 1.4 % higher. gain_10u in the CI run: see the README.
+  second window, read before, was 1.45 / 1.06 / 1.32 % higher. gain_10u in the CI run: see the README.
 - Open: chain3's 10 uA segment and test10u's external copies read earlier windows (chain3 its
   fifth valid window, test10u windows 10 to 13); chain3 is not extended (CI time).
 

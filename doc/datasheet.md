@@ -84,7 +84,7 @@ about 3 us after CLK falls, so the clock there is at most about 100 kHz. Full or
   into the first windows. With the bench cell (Cdl 200 pF, Rct 1 MOhm) at +-10 uA the gain is
   within 0.1 % of its settled value from the tenth valid window on (the window that ends 15 us
   after the first clock edge): the tenth window read -2.130 / -2.361 / -1.830 % against the
-  22nd's -2.162 / -2.447 / -1.855 % at tt / ss_cold / ff_hot; the second window read 1 to 1.4 %
+  22nd's -2.162 / -2.447 / -1.855 % at tt / ss_cold / ff_hot; the second window read 1.06 to 1.45 %
   high (chain10u, a 22-window variant of the deck, signoff sim of each corner, int_core extracted,
   the other blocks schematic). The charge of that move scales with Cdl: a 1 nF electrode needs
   ln 5, about 1.6 more low-pass time constants (3.4 us each), some four more windows, to the
