@@ -26,34 +26,29 @@ step: whole circuit, the second window after a current step on the 100 nA and 1 
 *   WLP = [e7, e8], WL = [e8, e9] (in a longer variant of this deck that read every window, with
 *   the 100 nA step at e7 and a maximum step of 1 us, at tt, schematic, the fourth to eighth
 *   windows after the step agreed within 0.04 % of the step).
-*   1 nA, 1 kHz: Iw -> -0.4 nA from e9 + 10 ns, RANGE 2 from 112.5 us, seen at e10 = 120 us;
+*   1 nA, 1 kHz: Iw -> 0 from e9 + 10 ns, RANGE 2 from 112.5 us, seen at e10 = 120 us;
 *   the sequencer discards [e10, e11] and [e11, e12] (10 us windows); from e12 = 140 us the
-*   clock runs at 1 kHz: e13 = 1.14 ms, ..., e16 = 4.14 ms. W0 = [e12, e13];
-*   Iw -0.4 -> +0.4 nA from e13 + 10 ns to e13 + 30 ns; W1 = [e13, e14], W2 = [e14, e15],
-*   WL = [e15, e16], WLP = W2 (on this range the first window after the step already reads it
-*   within 0.3 % at tt, ss_cold and ff_hot, so the third is settled; WL - W2 shows it). W0
-*   follows a 10 us window (its make meets a short outgoing swing, R10): in the longer variant
-*   the first 1 ms window read 0.17 % of the step apart from the next; that cancels from err2
-*   as above, and stays in the equation-(1) figures.
+*   clock runs at 1 kHz: e13 = 1.14 ms, ..., e17 = 5.14 ms. The macro takes its cell's baseline
+*   as a user does (nullg, NULLON, benches/inc/levels.inc; on this range a millivolt of RE-to-WE
+*   error across Rct is a whole full scale): found at Iw = 0 in [e12, e13], from 150 us to
+*   600 us, and held from there; Iw 0 -> -0.4 nA from 600 us to 600.02 us. W0 = [e13, e14];
+*   Iw -0.4 -> +0.4 nA from e14 + 10 ns to e14 + 30 ns; W1 = [e14, e15], W2 = [e15, e16],
+*   WL = [e16, e17], WLP = W2 (WL - W2 shows that the third window is settled).
 * The step's ramp centre lies 20 ns into W1: W1 and the equation-(1) figures lose 20 ns / T of
 * the step by timing alone (0.2 % on 100 nA, 0.002 % on 1 nA).
-* The cell's baseline is nulled as a user does (nullg, benches/inc/levels.inc): on the 1 nA
-* range a millivolt of RE-to-WE error across Rct is a whole full scale. The null integrates
-* V(IF) - V(WE) over 1 ms, which the control loop holds within a millivolt across a step (WE
-* sense on every range): in the longer variant VSET moved by 0.5 uV across the 1 nA step
-* (0.5 pA through Rct, 0.06 % of the step) and by 0.1 uV from W2 to WL.
 * Maximum step 10 us (T/100 on 1 nA, as test1n; the solver's own step control takes the edges):
 * a run at tt with 1 us gave every read within 0.03 % of the step of this one's, and took 1.2
 * times as long.
 * KLU: the sparse solver for a deck of thousands of devices; only the solver changes.
 .options klu
 .param ecell = 0
-.param nullg = 1u
+.param nullg = 20u
 .include benches/inc/macro.inc
 .include benches/inc/cell.inc
 .include benches/inc/levels.inc
 .include benches/inc/step_clk.inc
 VDD VDD 0 {vdd}
+VNULLON NULLON 0 PWL(0 0 150u 0 151u 1 599u 1 600u 0)
 RCK CK_s CLK 50
 VRST RST_N 0 PWL(0 0 10n 0 12n {vdd} 20n {vdd} 22n 0 17.5u 0 17.502u {vdd})
 * RANGE: 1 (100 nA) until 112.5 us, then 2 (1 nA)
@@ -64,13 +59,13 @@ VG0 GAIN0 0 0
 VTS TEST 0 0
 VIJ INJ 0 0
 XCELL CE RE WE IF randles
-IW WE IF PWL(0 0 1u 0 2u -40n 60.01u -40n 60.03u 40n 110.01u 40n 110.03u -0.4n
-+ 1.14001m -0.4n 1.14003m 0.4n)
+IW WE IF PWL(0 0 1u 0 2u -40n 60.01u -40n 60.03u 40n 110.01u 40n 110.03u 0 600u 0 600.02u -0.4n
++ 2.14001m -0.4n 2.14003m 0.4n)
 XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 GAIN0 TEST INJ
 + DVALID OVRF VDD 0 fathomreadout
 .save v(VDD) v(VOUTP) v(VOUTN) v(DVALID) v(WE) i(VCU)
 .control
-tran 5n 4.642m 0 10u
+tran 5n 5.642m 0 10u
 * the run's step and time counts, for the CI budget
 rusage all
 let vsup = vecmax(v(VDD))
@@ -115,50 +110,50 @@ if (abs(tr - 115u) > 1u)
   let bad = bad + 1
 end
 let tr = -1
-meas tran tr when v(DVALID)=$&h fall=1 td=1.639m
-meas tran b0 find vout when v(DVALID)=$&h fall=1 td=1.639m
-if (abs(tr - 1.64m) > 1u)
-  let bad = bad + 1
-end
-let tr = -1
 meas tran tr when v(DVALID)=$&h fall=1 td=2.639m
-meas tran b1 find vout when v(DVALID)=$&h fall=1 td=2.639m
+meas tran b0 find vout when v(DVALID)=$&h fall=1 td=2.639m
 if (abs(tr - 2.64m) > 1u)
   let bad = bad + 1
 end
 let tr = -1
 meas tran tr when v(DVALID)=$&h fall=1 td=3.639m
-meas tran b2 find vout when v(DVALID)=$&h fall=1 td=3.639m
+meas tran b1 find vout when v(DVALID)=$&h fall=1 td=3.639m
 if (abs(tr - 3.64m) > 1u)
   let bad = bad + 1
 end
 let tr = -1
 meas tran tr when v(DVALID)=$&h fall=1 td=4.639m
-meas tran bl find vout when v(DVALID)=$&h fall=1 td=4.639m
+meas tran b2 find vout when v(DVALID)=$&h fall=1 td=4.639m
 if (abs(tr - 4.64m) > 1u)
   let bad = bad + 1
 end
-* INN at the makes: e4 = 60 us and e5 = 70 us (100 nA), e13 = 1.14 ms and e14 = 2.14 ms (1 nA)
+let tr = -1
+meas tran tr when v(DVALID)=$&h fall=1 td=5.639m
+meas tran bl find vout when v(DVALID)=$&h fall=1 td=5.639m
+if (abs(tr - 5.64m) > 1u)
+  let bad = bad + 1
+end
+* INN at the makes: e4 = 60 us and e5 = 70 us (100 nA), e14 = 2.14 ms and e15 = 3.14 ms (1 nA)
 meas tran wa4 find v(WE) at=59.99u
 meas tran wx4 max v(WE) from=60u to=60.05u
 meas tran wn4 min v(WE) from=60u to=60.05u
 meas tran wa5 find v(WE) at=69.99u
 meas tran wx5 max v(WE) from=70u to=70.05u
 meas tran wn5 min v(WE) from=70u to=70.05u
-meas tran wa13 find v(WE) at=1.13999m
-meas tran wx13 max v(WE) from=1.14m to=1.14005m
-meas tran wn13 min v(WE) from=1.14m to=1.14005m
 meas tran wa14 find v(WE) at=2.13999m
 meas tran wx14 max v(WE) from=2.14m to=2.14005m
 meas tran wn14 min v(WE) from=2.14m to=2.14005m
+meas tran wa15 find v(WE) at=3.13999m
+meas tran wx15 max v(WE) from=3.14m to=3.14005m
+meas tran wn15 min v(WE) from=3.14m to=3.14005m
 if (bad = 0)
   let cu = -icu/1e6
   let c4 = 4*cu
   let c2 = 2*cu
   let m4 = 1000*max(abs(wx4 - wa4), abs(wn4 - wa4))
   let m5 = 1000*max(abs(wx5 - wa5), abs(wn5 - wa5))
-  let m13 = 1000*max(abs(wx13 - wa13), abs(wn13 - wa13))
   let m14 = 1000*max(abs(wx14 - wa14), abs(wn14 - wa14))
+  let m15 = 1000*max(abs(wx15 - wa15), abs(wn15 - wa15))
   echo "fs_100n = 100000"
   echo "cint_100n = $&c4"
   echo "cin_100n = $&c2"
@@ -183,8 +178,8 @@ if (bad = 0)
   echo "v_second_1n = $&b2"
   echo "v_late_prev_1n = $&b2"
   echo "v_late_1n = $&bl"
-  echo "inn_make_step_1n_mv = $&m13"
-  echo "inn_make_next_1n_mv = $&m14"
+  echo "inn_make_step_1n_mv = $&m14"
+  echo "inn_make_next_1n_mv = $&m15"
 else
   echo "step: $&bad samples were not found"
 end

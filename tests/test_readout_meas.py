@@ -208,6 +208,59 @@ def test_bench_test_halves_show_unsettled_reads():
     assert f["err_half2_pct"] == pytest.approx(2.0, abs=1e-9)
 
 
+def _eq1_log(ext_pct, test_pct, fs=1e3, cu=1.05e-12, dv=0.499):
+    """A 1 nA test bench's samples with both gains known against equation (1): the external
+    gain ext_pct and the test-mode gain test_pct off Tint / Cint * Cin / Cf (Cint 4 Cu, Cin
+    2 Cu, Cf Cu), with drift on the test copy and a baseline on both external copies."""
+    g = (1 / fs) / (4 * cu) * (2 * cu) / cu
+    itest = cu * dv * fs
+    i_hi = 5e-10
+    v = {"fs": repr(fs), "ctest": repr(cu), "dv_ref": repr(dv), "i_ext_hi": repr(i_hi),
+         "i_ext_lo": "0", "n_read": "4", "cint": repr(4 * cu), "cin": repr(2 * cu),
+         "cf": repr(cu)}
+    for k, s in enumerate(PATTERN[:4]):
+        v[f"inj_{k + 1}"] = str(s)
+        v[f"v_test_{k + 1}"] = repr(0.002 + 0.0003 * k + s * g * (1 + test_pct / 100) * itest)
+        v[f"v_ext_hi_{k + 1}"] = repr(-0.03 + i_hi * g * (1 + ext_pct / 100))
+        v[f"v_ext_lo_{k + 1}"] = repr(-0.03)
+    return v
+
+
+def test_bench_test_eq1_known_answers_both_signs():
+    f = dict(rm.bench_test(_eq1_log(-4.3, 0.1)))
+    assert f["ext_eq1_pct"] == pytest.approx(-4.3, abs=1e-9)
+    assert f["test_eq1_pct"] == pytest.approx(0.1, abs=1e-9)
+    assert f["err_pct"] == pytest.approx(100 * (1.001 / 0.957 - 1), abs=1e-9)
+    f = dict(rm.bench_test(_eq1_log(0.2, -0.6)))
+    assert f["ext_eq1_pct"] == pytest.approx(0.2, abs=1e-9)
+    assert f["test_eq1_pct"] == pytest.approx(-0.6, abs=1e-9)
+
+
+def test_bench_test_eq1_catches_factor_two_and_swapped_copies():
+    v = _eq1_log(0.0, 0.0)
+    v["cint"] = repr(2 * float(v["cint"]))       # Cint twice: both gains read twice equation (1)
+    f = dict(rm.bench_test(v))
+    assert f["ext_eq1_pct"] == pytest.approx(100.0, abs=1e-9)
+    assert f["test_eq1_pct"] == pytest.approx(100.0, abs=1e-9)
+    v = _eq1_log(0.0, 0.0)
+    for k in range(1, 5):                         # the two external copies swapped
+        v[f"v_ext_hi_{k}"], v[f"v_ext_lo_{k}"] = v[f"v_ext_lo_{k}"], v[f"v_ext_hi_{k}"]
+    assert dict(rm.bench_test(v))["ext_eq1_pct"] == pytest.approx(-200.0, abs=1e-9)
+
+
+def test_bench_test_eq1_only_with_every_capacitor():
+    v = _test_log()
+    assert "ext_eq1_pct" not in dict(rm.bench_test(v))   # a deck without its capacitors
+    for key, value in (("cin", None), ("cf", None), ("cint", "x"), ("cf", "0"), ("cin", "-2e-12")):
+        v = _eq1_log(0.0, 0.0)
+        if value is None:
+            del v[key]
+        else:
+            v[key] = value
+        with pytest.raises(rm.MeasError):
+            rm.bench_test(v)
+
+
 @pytest.mark.parametrize("key,value", [
     ("v_test_5", None), ("v_ext_lo_8", None), ("inj_2", None), ("n_read", None),
     ("v_test_5", "0.1x"), ("inj_2", "on"), ("inj_2", "2"), ("n_read", "7.5"), ("n_read", "1"),

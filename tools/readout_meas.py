@@ -264,6 +264,16 @@ def bench_test(v):
     # each half of the reads alone, when both halves are balanced (the decks' on, off, off, on
     # is: on, off and off, on): their difference shows reads that are not settled. A half
     # cancels only a constant drift; the figure above, over all the reads, also a linear one.
+    # each gain against equation (1), where the deck gives its capacitors (every deck this
+    # project writes does; one of them without the others fails)
+    caps = [k for k in ("cint", "cin", "cf") if k in v]
+    if caps:
+        cint, cin, cf = need(v, "cint", "cin", "cf")
+        g_ideal = ideal_gain(fs, cint, cin, cf)
+        v_on, v_off = state_means(states, vt)
+        out.append(("ext_eq1_pct", gain_error_pct(mean(vh), mean(vl), i_ext_hi, i_ext_lo,
+                                                  g_ideal)))
+        out.append(("test_eq1_pct", gain_error_pct(v_on, v_off, i_test, 0.0, g_ideal)))
     n = len(states)
     h = n // 2
     if n % 2 == 0 and _balanced(states[:h]) and _balanced(states[h:]):

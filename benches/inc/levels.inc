@@ -7,16 +7,20 @@ VVREFH vrefh_s 0 0.90
 RVREFH vrefh_s VREFH 100
 VVSET vset_s vnull_s {0.40 + ecell}
 RVSET vset_s VSET 100
-* baseline null (bench only, off unless a deck sets .param nullg, in siemens): with the cell's
-* Rct of 1 MOhm, every millivolt of RE-to-WE error is a nanoampere of cell current, a whole full
-* scale of the 1 nA range. A deck that reads the 1 nA range with the cell nulls that baseline as
-* a user does: a slow bench integrator (1 nF, nullg = 1 uS: 1 ms) adds to VSET what holds the
-* mean current in Rct at zero (V(IF) = V(WE)). It starts from zero (.ic, held at the transient's
-* operating point): left free there, its DC gain of 1e9 made the whole macro's operating point
-* ill-posed, and with the control amplifier for noise the solver fell back to a transient op
-* that left the null at 0.1 V (chain3, tt). The gain reads take two currents, so the null moves
-* no gain figure; pstat measures the error untrimmed.
-BNULLI nnull 0 I = {nullg}*(v(IF) - v(WE))
+* baseline (bench only, off unless a deck sets .param nullg, in siemens): with the cell's Rct
+* of 1 MOhm, every millivolt of RE-to-WE error is a nanoampere of cell current, a whole full
+* scale of the 1 nA range. A deck that reads the 1 nA range with the cell takes a baseline as a
+* user does: a constant added to VSET, found once with the cell at Iw = 0 and then held for
+* every current. The bench finds it with a slow integrator of V(IF) - V(WE) into VSET (1 nF,
+* nullg = 20 uS: 50 us) that runs only while the deck's gate NULLON is at 1 (a PWL source of
+* the deck, over a stretch where Iw = 0 on the 1 nA range) and holds its level when the gate
+* falls; with no gate source NULLON sits at 0 (RNULLON) and the baseline stays 0. The integrator
+* starts from zero (.ic, held at the transient's operating point): left free there, its DC gain
+* of 1e9 made the whole macro's operating point ill-posed (chain3, tt). Once held, the baseline
+* moves nothing that follows the current: the Rct current's share of the signal stays in every
+* read. pstat measures the error untrimmed.
+RNULLON NULLON 0 1k noisy=0
+BNULLI nnull 0 I = {nullg}*v(NULLON)*(v(IF) - v(WE))
 CNULL nnull 0 1n
 RNULL nnull 0 1e15 noisy=0
 BNULLV vnull_s 0 V = v(nnull)
