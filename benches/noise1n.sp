@@ -5,8 +5,8 @@ noise1n: input-referred noise on the 1 nA range (an estimate from .noise and kT/
 * The whole analog top (cells/readout.spice) with the Randles bench cell, its resistors
 * noiseless (rnoisy=0: the row excludes the cell's resistor noise), the control loop closed,
 * on the 1 nA range: fs = 1 kHz, bank C4 = 4 pF online, PGA x2 (Cin 2 pF, Cf 1 pF a side),
-* R1N high (band-limit load on the integrator outputs; ctrl_amp's WE-sense pair out, the
-* control loop servoes RE alone), R10U
+* R1N high (band-limit load on the integrator outputs; ctrl_amp's WE-sense pair on INN itself,
+* so the cell's interface follows WE), R10U
 * low (each bank's 46 pF hangs from its top plate to VCMR). The sequencer's levels and CLK are
 * DC bench sources; two switch states are solved in turn (alter, then a new operating point):
 *   state 1, CLK low, taps on (phi1): bank A online and integrating, PGA auto-zeroing with its
@@ -29,6 +29,12 @@ noise1n: input-referred noise on the 1 nA range (an estimate from .noise and kT/
 * the auto-zero's cancellation of the PGA OTA's 1/f noise in phi2 (counted whole,
 * conservative); noise folded by the switching other than the sampled terms above.
 *
+* The WE sense on INN (every range) holds the interface's voltage against each source down to
+* the sweep's lowest frequency, as the clocked integrator holds WE in every window: an AC run of
+* this state (tt, VSET driven) showed the interface following VSET by 99.9 % from 0.1 Hz to
+* 1 kHz. With the sense off the frozen integrator held WE against Rct only above a few Hz
+* (1.4 % at 0.1 Hz, 14 % at 1 Hz, 74 % at 10 Hz), and the estimate read low there
+* (doc/failures.md).
 * Sweep: 0.1 Hz (1/f before the first CDS null; the post script prints it as f_low_hz, the
 * lowest frequency integrated: through Rct a 1/f noise adds charge down to it) to 10 GHz (the
 * reset switches' and bank switches' noise across 4 pF rolls off near 1 GHz), 100 points a
@@ -102,8 +108,8 @@ RLI XRO.XPG.INJ_D 0 1k noisy=0
 + v(xro.xpota.xcore.tpp)={vdd-0.25} v(xro.xpota.xcore.tpn)={vdd-0.25}
 + v(xro.xpota.xcore.vbnc)=0.976 v(xro.xpota.xcore.vbp)=0.680 v(xro.xpota.xcore.vbpc)=0.339
 + v(xro.xctrl.y)=0.552 v(xro.xctrl.d1a)=0.555 v(xro.xctrl.d1b)=0 v(xro.xctrl.t1)=0.875
-+ v(xro.xctrl.t2)=0.871 v(xro.xctrl.cz1)=0.552 v(xro.xctrl.innf)=0.40 v(xro.xctrl.y2)=0.007
-+ v(xro.xctrl.d2)=0.007 v(xro.xreb.y)=0.551 v(xro.xreb.d1)=0.555 v(xro.xreb.t)=0.875
++ v(xro.xctrl.t2)=0.871 v(xro.xctrl.cz1)=0.552 v(xro.xctrl.innf)=0.40
++ v(xro.xreb.y)=0.551 v(xro.xreb.d1)=0.555 v(xro.xreb.t)=0.875
 
 .control
 set noaskquit

@@ -6,10 +6,9 @@ pstat: RE-to-WE potential error against the set potential, three ranges, Iw = 0 
 * follower and holds WE; bank B in reset (RSTB); taps, preset and the integrator's CMFB phases
 * off; the PGA auto-zeroing (AZ) and its CMB high; the injector's top on VREFR (IR) and bottom
 * on VREFH (IBH); PEN high. The range levels follow the sweep.
-* Ranges (R18): 10 uA at x2 (R10U high: WE sense on, 46 kHz low-pass); 100 nA at x2 and x16
-* (R10U low, R1N low: WE sense on, 4.6 kHz low-pass; R23's sense-off mode is not taken, see
-* cells/ctrl_amp.spice); 1 nA at x2 (R1N high: WE sense off, the loop servoes V(RE_BUF) to
-* V(VSET) alone).
+* Ranges (R18): 10 uA at x2 (R10U high: WE sense through the 46 kHz low-pass); 100 nA at x2 and
+* x16 (R10U low, R1N low: through the 4.6 kHz low-pass; R23's sense-off mode is not taken, see
+* cells/ctrl_amp.spice); 1 nA at x2 (R1N high: INN straight onto the sense pair).
 * Points: on 10 uA Iw = -FS, 0, +FS at E = -100 and +430 mV (the CV range's ends); on 100 nA
 * Iw = -+100 nA at x2 and +-12.5 nA at x16 (each gain's full scale); on 1 nA Iw = -+1 nA; the
 * low ranges at E = +165 mV (there E/Rct is over range in operation, and the parked follower
@@ -17,14 +16,13 @@ pstat: RE-to-WE potential error against the set potential, three ranges, Iw = 0 
 * figure is the worst, signed, per mismatch sample (tools/readout_meas.py pstat).
 * What a DC run shows, on every range: the offsets of ctrl_amp's pairs and of re_buf, the loop's
 * finite gain, and WE's static offset from VREFL (the integrator's input offset, and Iw through
-* the follower's 1/Gm and the park switches): on 10 uA and 100 nA the WE sense removes it, on
-* 1 nA (sense off) it stays in the error, as it does in operation.
+* the follower's 1/Gm and the park switches), which the WE sense removes on every range.
 * What it can't show: WE's offset Iw*Zin inside a window of the switched integrator, Zin =
 * (CL + Cint)/(Cint*Gm): about 28 mV at 10 uA (first circuit), under 1 mV at 100 nA full scale
-* at x2, 1.7 to 3.6 mV at x16 full scale (12.5 nA), about 0.1 mV at 1 nA. On 10 uA and 100 nA
-* the low-passed sense removes its window average as it removes the static offset here, but not
-* the step at each make nor the ripple within a window; on 1 nA it adds to the error and is not
-* in this run. Nor the loop's noise (stabpstat) or its settling.
+* at x2, 1.7 to 3.6 mV at x16 full scale (12.5 nA), about 0.1 mV at 1 nA. The WE sense removes
+* its window average as it removes the static offset here (on 10 uA and 100 nA through its
+* low-pass, so not the step at each make nor the ripple within a window). Nor the loop's noise
+* (stabpstat) or its settling.
 *
 * Cost (R27): the three ranges are one DC sweep of a path variable (VPATH, node path), one
 * point a step; the path drives Iw, E and the range levels through B sources, and E enters

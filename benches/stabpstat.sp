@@ -1,15 +1,16 @@
 * stabpstat: phase margin of the potentiostat control loop (ctrl_amp, bench cell, re_buf behind
-* RE's 10 kOhm) in both input modes, and the loop's input noise referred to RE - WE.
+* RE's 10 kOhm) in its three WE-sense modes, and the loop's input noise referred to RE - WE.
 *
 * Loop broken at CE (ctrl_amp's output) with a Tian double-injection probe (series voltage source
 * Vi, current source Ii into the driver side), the same measurement code as stab_check.sp.
-* Input modes: WE sense on with the 46 kHz low-pass (R1N low, R10U high: the 10 uA range), on with
-* the 4.6 kHz low-pass (R1N low, R10U low: 100 nA) and off (R1N high: 1 nA). WE is held by a
+* WE-sense modes: through the 46 kHz low-pass (R1N low, R10U high: the 10 uA range), through the
+* 4.6 kHz low-pass (R1N low, R10U low: 100 nA) and INN straight onto the sense pair, with CF on
+* INN (R1N high: 1 nA). WE is held by a
 * stand-in for the integrator's input impedance, Zin = (CL + Cint)/(Cint*Gm) up to Gm/(2 pi CL)
 * and the series Cint, CL above it (R15, R18): 10 uA, 0 (ideal), 2.8 kOhm || 32 pF and
 * 5 kOhm || 18 pF; 100 nA, 0, 8.5 kOhm || 1 pF (x2) and 36 kOhm || 2.5 pF (x16); 1 nA, 0 and
 * 110 kOhm || 4 pF (80 pF band-limit load). Each at E = -100, 0, +430 mV; the worst margin of
-* each mode (sense on: 10 uA and 100 nA; off) and of all is printed.
+* the low-passed modes (10 uA and 100 nA), of the straight mode (1 nA) and of all is printed.
 * Noise: .noise with the loop closed, WE ideal, the cell's resistors noiseless, VSET and VREFL
 * through their 100 Ohm (counted): V(RE) - V(WE) at 10 Hz and 1 kHz, far under the crossover,
 * so the output is the potentiostat's input noise referred to RE - WE.
@@ -43,8 +44,8 @@ Czin wes we {czin}
 .control
 set noaskquit
 let pmworst = 1000
-let pmon = 1000
-let pmoff = 1000
+let pmlp = 1000
+let pmdir = 1000
 let nbad = 0
 op
 let ica = -i(vdd)*1e6
@@ -147,12 +148,12 @@ foreach cs 1 2 3 4 5 6 7 8
       let pmworst = pmw
     end
     if $r1nv = 0
-      if pmw < pmon
-        let pmon = pmw
+      if pmw < pmlp
+        let pmlp = pmw
       end
     else
-      if pmw < pmoff
-        let pmoff = pmw
+      if pmw < pmdir
+        let pmdir = pmw
       end
     end
   end
@@ -161,8 +162,8 @@ if nbad > 0
   echo "stabpstat: a case has no unity crossing; no margin printed"
   quit 1
 end
-echo "pm_we_on_deg = $&pmon"
-echo "pm_we_off_deg = $&pmoff"
+echo "pm_we_lp_deg = $&pmlp"
+echo "pm_we_1n_deg = $&pmdir"
 echo "pm_deg = $&pmworst"
 * ---------------------------------------------------------------- input noise, RE - WE
 alterparam rzin = 1
@@ -183,11 +184,11 @@ foreach r1nv 1 0
   let en10 = onoise_spectrum[10]*1e9
   let en1k = onoise_spectrum[30]*1e9
   if $r1nv = 1
-    echo "en_off_10hz_nv = $&en10"
-    echo "en_off_1khz_nv = $&en1k"
+    echo "en_1n_10hz_nv = $&en10"
+    echo "en_1n_1khz_nv = $&en1k"
   else
-    echo "en_on_10hz_nv = $&en10"
-    echo "en_on_1khz_nv = $&en1k"
+    echo "en_100n_10hz_nv = $&en10"
+    echo "en_100n_1khz_nv = $&en1k"
   end
 end
 .endc

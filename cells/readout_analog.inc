@@ -16,7 +16,8 @@ XINJ TI VREFR VREFH VREFL IR IBH IBL VDD VSS injector
 * the PGA OTA's OUTP is the pin VOUTN, its OUTN the pin VOUTP
 XPOTA XP XN VOUTN VOUTP VCM VCMR IB_PGA CMA CMB VDD VSS pga_ota
 XPSC TP TN XP XN VOUTN VOUTP VCMR VREFR AZ REF GB1 GB2 GB3 VDD VSS pga_sc
-* the WE sense is in the loop on 10 uA and 100 nA (out on R1N); R10U selects its 46 kHz low-pass
+* the WE sense is in the loop on every range: R10U selects its 46 kHz low-pass, R1N puts INN
+* straight onto its gate (no low-pass)
 XCTRL VSET REB WE VREFL CE IB_CTRL PEN R1N R10U VDD VSS ctrl_amp
 XREB RE REB IB_REBUF PEN VDD VSS re_buf
 * estimated wire loads between the blocks

@@ -85,19 +85,15 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
 **R11. The 1 nA range starved the control amplifier.**
 
 - Fix: ctrl_amp and re_buf at about 14 uA per 1000 um2 PMOS-lvt input device, degenerated
-  mirrors, one compensation on every range, no bias switching; on R1N the WE-sense pair's drain
-  currents are steered to VSS (its tail stays on) and the loop servoes REB to VSET alone. A
-  first try (commit 14233da) switched pair 2's tail through a series switch, whose 11 mV drop
+  mirrors, one compensation on every range, no bias switching; the WE-sense pair stays in the
+  loop on every range (R23). A first try (commit 14233da) switched pair 2's tail through a series switch, whose 11 mV drop
   gave pair 2 about 17 % less gm than pair 1, so the WE sense cancelled only part of WE's
   Iw-proportional offset (pstat: 0.43 mV/uA); with equal tails and nothing in series about
   0.04 mV/uA is left (pstat, nominal, tt).
 - Test: noise1n with the loop closed, each block's share printed.
-- Result now (signoff sim, schematic): noise1n 2.51 / 2.53 / 2.41 pA (tt / ss_cold / ff_hot),
-  16.5 pA in the CI run of 8a16440; still over 1 pA: q_int 2.40 fC at tt, of which the
-  integrator core 1.87 fC (the 1/f of its NMOS sinks and input pair, which the loop no longer
-  cancels once the WE sense is off), ctrl_amp 1.03 and re_buf 1.03 fC (the 1/f of the 1000 um2
-  input devices). chain3 at tt with it: -1.65 % worst (10 uA -1.65, 100 nA -0.97, 1 nA
-  +0.75 %).
+- Result now (signoff sim, int_core extracted): noise1n 3.11 / 2.93 / 3.44 pA (tt / ss_cold /
+  ff_hot); still over 1 pA: q_int 3.03 fC at tt, of which ctrl_amp 2.38 fC and re_buf 1.67 fC
+  (the 1/f of the 1000 um2 input devices and their mirrors), the integrator core 0.68 fC.
 
 **R12. The CM keepers left ss_cold without an operating point.**
 
@@ -131,8 +127,8 @@ Second round: the first circuit (R10 to R14), the review of its fixes (R15 to R1
   compensation (50 pF, 5.9 kOhm) on every range.
 - Test: stabpstat in both input modes at every corner, with the integrator's input impedance
   stand-ins.
-- Result now (signoff sim, schematic): 77.2 / 77.2 deg (sense on / off) at tt, 83.2 / 83.3 at
-  ss_cold, 68.7 / 68.5 at ff_hot; stabrebuf 97.8 / 106.0 / 85.0 deg.
+- Result now (signoff sim, schematic): stabpstat 77.2 / 75.4 / 68.0 deg (tt / ss_cold /
+  ff_hot), worst of the three WE-sense modes; stabrebuf 97.8 / 106.0 / 85.0 deg.
 
 **R16. A gate-sensed keeper of weak-inversion pairs would saturate at full scale.**
 
@@ -151,12 +147,13 @@ limit.**
 - Test: noise1n with each block's share (q_int_BLOCK_fc, integrated from f_low_hz = 0.1 Hz);
   the step bench (rows step_100n, step_1n).
 - Result now: noise1n open at 2.5 pA (R11 gives the shares); stabpstat reads 216 nV/rtHz at
-  10 Hz and 30 nV/rtHz at 1 kHz referred to RE - WE with the sense off (tt), the kit's PMOS-lvt
+  10 Hz and 30 nV/rtHz at 1 kHz referred to RE - WE with the sense off (tt; 265 and 37 nV/rtHz
+  on the 1 nA range with the sense on INN, signoff sim), the kit's PMOS-lvt
   1/f at 1000 um2, against 15 nV/rtHz and a 10 Hz corner. Step bench: step_100n +0.64 / +0.23 / +1.14 %, step_1n +0.00 / +0.17 / -0.48 % (tt / ss_cold / ff_hot, CI run of 3caabe9); the first window after the step reads about -19 % on 100 nA (the input time constant with the 4.6 kHz WE-sense low-pass).
 
 **R18. WE sits Iw*Zin off, not Iw/gm.**
 
-- Fix: the low-passed WE sense on at 10 uA and 100 nA, off on 1 nA.
+- Fix: the WE sense on every range, low-passed on 10 uA and 100 nA, INN straight onto it on 1 nA.
 - Test: pstat at zero and full scale on the 10 uA, 100 nA (x16) and 1 nA ranges.
 - Result now (signoff sim, schematic, tt): -3.79 / +2.63 mV at mean +- 3 sigma over 30 samples
   (ten points a sample: 10 uA at -FS, 0, +FS and E = -100, +430 mV; 100 nA x16 and 1 nA at
@@ -213,8 +210,11 @@ vrefr-servo). The N side still taps 4 pF at x8 and x16.
   0.9 % under the sense-on tree's. The pair stays in on 100 nA with the 4.6 kHz low-pass.
 - Test: stabpstat in three modes (10 uA, 100 nA, 1 nA) at every corner; pstat with 100 nA at
   x2 (+-100 nA) and x16 (+-12.5 nA).
-- Result now: stabpstat 77.18 / 83.19 / 68.47 deg at tt / ss_cold / ff_hot (signoff sim);
+- Result now: stabpstat 77.16 / 75.44 / 67.96 deg at tt / ss_cold / ff_hot (signoff sim);
   re_we_error in the CI run (README). Open: the 100 nA tail (``signoff/pending``, r23-sense-100n).
+- Reversed on 1 nA: with the pair out, Rct carried V(OUTP)/A past the integrator (test1n:
+  -4.25 % at tt), hidden by the benches' VSET servo. Pair 2 now senses INN directly:
+  test_gain_1n +0.17 / +0.15 / +0.19 %.
 
 **R24. No block of the 1 nA noise estimate was within its share.** Open (the next issue's work).
 

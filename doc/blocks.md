@@ -29,7 +29,7 @@ comment "estimated wire load"; they go once the block is drawn.
 | injector | `TI VREFR VREFH VREFL IR IBH IBL VDD VSS` | Ctest 1 pF MIM from TI to the bottom node; TI-VREFR (IR), bottom-VREFH (IBH), bottom-VREFL (IBL) |
 | pga_ota | `INP INN OUTP OUTN VCM VCMR IB CMA CMB VDD VSS` | FD folded cascode, same topology as the integrator OTA, SC-CMFB refreshed from VCMR, CM keeper against VCM |
 | pga_sc | `TP TN XP XN OUTP OUTN VCMR VREFR AZ REF GB1 GB2 GB3 VDD VSS` | XP/XN: the PGA OTA's inputs INP/INN; OUTP/OUTN: its outputs. P side: Cin from TP to XP, Cf from OUTN to XP; N side: Cin from TN to XN, Cf from OUTP to XN. Cu = 1 pF, Cf = Cu. Cin = 2 Cu fixed + 2 Cu (GB1) + 4 Cu (GB2) + 8 Cu (GB3): x2, x4, x8, x16. AZ: XP-OUTN and XN-OUTP shorted (auto-zero). REF: TP to VCMR, TN to VREFR (phi2). An unselected Cin section keeps its bottom plate on its reference in both phases and its top plate leaves XP/XN for VCMR (otherwise its 14 pF would stay on the summing node and cut the feedback factor at x2 from about 0.29 to 1/17) |
-| ctrl_amp | `VSET REB INN VREFL CE IB EN R1N R10U VDD VSS` | two-stage Miller, differential-difference input, PMOS-lvt devices of 1000 um2 at about 14 uA each: pair 1 (VSET +, REB -), pair 2 (INNF +, VREFL -), INNF being INN through a low-pass RF / 40 pF: on the 10 uA range (R10U high) a switch shorts 0.77 of RF's 0.86 MOhm, about 46 kHz, 17 times under 800 kHz (R20); on 100 nA the whole RF, 4.6 kHz, 22 times under 100 kHz (R15). CE = A * ((VSET - REB) + (INNF - VREFL)). One degenerated NMOS mirror a pair, summed at Y. The WE sense is in the loop on 10 uA and 100 nA; with R1N high (1 nA) pair 2's drain currents are steered to VSS (its tail is never switched), the low-pass resistor's far end opens and CF is held on VREFL: the loop servoes REB to VSET alone and no RC on INN adds kT/C (R11). R23's sense-off mode on 100 nA is not taken: the interface would sit Iw * Zin off WE and Rct would carry Iw * Zin / Rct of the current (0.85 % at x2; doc/failures.md). One compensation on every range (50 pF, crossover about 0.4 MHz; stabpstat 77.2 / 83.2 / 68.5 deg at tt / ss_cold / ff_hot, worst of the three modes, signoff sim). EN low: off, CE high-Z |
+| ctrl_amp | `VSET REB INN VREFL CE IB EN R1N R10U VDD VSS` | two-stage Miller, differential-difference input, PMOS-lvt devices of 1000 um2 at about 14 uA each: pair 1 (VSET +, REB -), pair 2 (INNF +, VREFL -), INNF being INN through a low-pass RF / 40 pF: on the 10 uA range (R10U high) a switch shorts 0.77 of RF's 0.86 MOhm, about 46 kHz, 17 times under 800 kHz (R20); on 100 nA the whole RF, 4.6 kHz, 22 times under 100 kHz (R15). CE = A * ((VSET - REB) + (INNF - VREFL)). One degenerated NMOS mirror a pair, summed at Y. The WE sense is in the loop on every range, so the cell's interface follows WE and Rct carries none of the signal; with R1N high (1 nA) the low-pass resistor's far end opens and two switches put INN straight onto INNF (and CF), since any resistor there sets the interface's noise (sqrt(4kT RF) across Rct). The switches of the sense path sit in an isolated p-well on VREFL, so their junctions leak nothing into WE. Without the sense a range loses Iw * Zin / Rct (100 nA, 0.85 % at x2) or V(OUTP) / A over Rct (1 nA, 3 to 7 %; doc/failures.md). One compensation on every range (50 pF, crossover about 0.4 MHz, near 0.1 MHz with the 1 nA range's input impedance; stabpstat 77.2 / 75.4 / 68.0 deg at tt / ss_cold / ff_hot, worst of the three modes, signoff sim). EN low: off, CE high-Z, the sense path open and CF held on VREFL |
 | re_buf | `RE OUT IB EN VDD VSS` | unity buffer, two-stage Miller, PMOS-lvt pair of 1000 um2 at about 14 uA a device, degenerated NMOS mirror; EN low: off |
 | phasegen | `CLK ONA_L ONB_L PARK_L INJ_L R10U_L R1N_L GB1_L GB2_L GB3_L TEST_L ONA ONB RSTA RSTB TAPA TAPB PRE AZ REF CMA CMB CMAI CMBI ITN IR IBH IBL R10U R1N GB1 GB2 GB3 TEST PEN VDD VSS` | transistor gates and delay chains; makes every sub-edge order below from CLK and the sequencer's levels (`*_L`); latches the bank, park and injector levels inside its break window (R19) |
 | ovr_comp | `OUTP OUTN VREFH VREFL CLK OVR VDD VSS` | over-range (R6): two continuous differential-difference comparators, OUTP - OUTN against +-1.2 (VREFH - VREFL) (PMOS-lvt inputs on VDD, a width ratio of 1.2 on one L), and a flip-flop that takes "either over" at CLK's rising edge and holds it as OVR for the period; about 4 uA, no current in the logic with CLK at a rail. Built and judged on its own (bench ovrcomp); not yet instantiated in readout (signoff/pending, ovr-wiring) |

@@ -539,3 +539,45 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   and CDS reads Cint times that move; at x16 INN creeps after each current step by about half
   its remaining move per window and VREFR follows it, so the reads still move three windows
   after a step. Not taken; the servo stays open (signoff/pending, vrefr-servo).
+
+
+## The WE sense on 1 nA (the held baseline)
+
+- **The 1 nA range lost 3 to 7 % of the signal to the cell.** test1n with the external copies'
+  baseline found at Iw = 0 and held (benches/inc/levels.inc), signoff sims, int_core extracted,
+  the other blocks schematic: the external gain read -4.25 / -3.19 / -6.78 % against equation (1)
+  (tt / ss_cold / ff_hot) and test_gain_1n +4.49 / +3.27 / +7.33 %, while the test copy read
+  equation (1) within 0.06 %; chain3's 1 nA segment -3.92 % at tt; step_1n -1.16 % at tt, its
+  late window still moving by 1.16 % of the step. Cause: with the WE-sense pair steered out on
+  R1N the loop held RE against VSET alone, WE moved by V(OUTP) / A over each window (the
+  integrator's INN-to-OUTP gain is 70 to 76 dB), and Rct carried that potential as current past
+  the integrator, about Tint / (2 A Rct Cint). The benches had hidden it: their servo on VSET
+  (1 uS into 1 nF, running through the reads) removed the part of each copy's Rct current that
+  follows its Iw. Fix: ctrl_amp keeps pair 2 in the loop on every range; on 1 nA two switches put
+  INN straight onto its gate and CF (cells/ctrl_amp.spice). Afterwards (same runs): external gain
+  -0.13 / -0.17 / -0.13 %, test_gain_1n +0.17 / +0.15 / +0.19 %, chain3 1 nA -0.14 % at tt,
+  step_1n +0.00 / -0.01 / +0.02 %, the late window -0.20 / -0.20 / -0.27 % against equation (1).
+- **The existing low-pass on 1 nA cost noise.** noise1n at tt with the sense kept on through the
+  100 nA range's 0.86 MOhm / 40 pF low-pass: 4.44 pA, RF alone 3.3 fC (sqrt(4kT RF) across the
+  interface, which Rct integrates over every window); through the 86 kOhm RF1 alone (46 kHz):
+  3.48 pA, RF1 1.5 fC. Not taken: no resistor in series with the gate on 1 nA. stabpstat with the
+  straight sense and CF on INN: 77.2 / 75.4 / 68.0 deg (tt / ss_cold / ff_hot), the worst of all
+  modes now the 1 nA one (77.2 / 83.2 / 68.7 deg for the low-passed modes).
+- **The straight sense's switches leaked into WE.** leak at ff_hot: 24.0 pA against 19.6 pA
+  before (a row met before). Five small NMOS switches with their p-well on VSS now sat on INN on
+  1 nA (XMS1A/B on, XMSE on, XMSF's and XMSRE's INNF side), each junction 0.4 V reverse-biased,
+  about 1 pA a device at 70 C on the fast corner (a DC run of one such device, 0.94 to 1.28 pA).
+  Taking CF off INN changed nothing (24.4 pA). Fix: every switch of the WE-sense path in an
+  isolated p-well (deep n-well) tied to VREFL, so its junctions see only INN's few mV off VREFL:
+  18.0 pA, also below before, since XMRS and XMSF leaked into INN through RF as well.
+- **noise1n read low with the sense off.** In the deck's frozen state the integrator holds WE
+  against Rct only where A * 2 pi f Rct Cint > 1, above a few Hz; an AC run of the deck's state
+  (tt, VSET driven) showed the interface following VSET by 1.4 % at 0.1 Hz, 14 % at 1 Hz, 74 % at
+  10 Hz and 87 % at 100 Hz with the sense off, and by 99.9 % at every frequency with the sense on
+  INN. The clocked circuit holds WE in every window, so the sense-off figures missed most of the
+  1/f charge through Rct below 10 Hz. noise1n now: 3.11 / 2.93 / 3.44 pA (tt / ss_cold /
+  ff_hot) against 2.60 / 2.62 / 2.51 pA before; integrated from 10 Hz up, where both states hold
+  the interface, 2.39 / 2.03 / 2.93 fC against 2.44 / 2.15 / 2.70 fC. int_core's share fell from
+  1.96 to 0.68 fC at tt (the interface follows WE's noise), ctrl_amp's rose from 1.04 to 2.38 fC
+  and re_buf's from 1.04 to 1.67 fC (pair 2 and its mirror in the loop, and the sub-10 Hz part
+  now counted).
