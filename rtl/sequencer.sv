@@ -56,7 +56,8 @@ module sequencer #(
     logic [1:0] gain_eff;
     assign gain_eff = (range_sel == R100N || range_sel == R1N) ? gain_sel : 2'd0;
 
-    // a change of range, gain or mode at this edge spoils the sample read now and the next
+    // a change of range, gain or mode at this edge spoils the sample read now; settle_cnt then
+    // restarts, and valid_now waits for it to reach DISCARD again: three samples are discarded
     logic changed;
     // (INJ is not among them: a packet fires after the make, so it lands whole in the new
     // window, and the window before it is untouched)

@@ -37,12 +37,12 @@ SystemVerilog sequencer runs it all. Supply 1.62 to 1.98 V, 0 to 70 C. Blocks an
 | IBIAS | analog in | 2 uA sourced into the pin (normal mode); open in test mode |
 | VOUTP, VOUTN | analog out | the PGA's differential output, valid while CLK is high; load 2 pF a side |
 | CLK | in | the range's clock (800 kHz, 100 kHz, 1 kHz), about 50 % duty |
-| RST_N | in | asynchronous reset, active low: the park (bank A online and shorted, WE held) |
+| RST_N | in | asynchronous reset, active low: the park (bank A online and shorted, WE held), the only state that holds WE with the clock stopped. After the supply is up, hold it low for at least 220 us (the startup bench releases it 220 us after a 10 us ramp, its clock starting 0.5 us later, and starts at every corner; released 20 us after the ramp, RE read 194 to 284 mV off VSET, doc/failures.md) |
 | RANGE[1:0] | in | 0: 10 uA, 1: 100 nA, 2: 1 nA, 3: reserved (50 pF set, DVALID low) |
 | GAIN[1:0] | in | x2, x4, x8, x16 on the 100 nA and 1 nA ranges; the 10 uA range is held at x2 |
 | TEST | in | production test mode |
 | INJ | in | in test mode, fire the injector in the next window |
-| DVALID | out | high while CLK is high for a valid sample; sample VOUTP - VOUTN at its fall |
+| DVALID | out | high while CLK is high for a valid sample, one past the discards (not a settled one: on 10 uA the reads settle from the tenth valid window, see Settling); sample VOUTP - VOUTN at its fall |
 | OVRF | out | the sample read now was over range, or integrated on the forced 50 pF set |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -50,16 +50,19 @@ SystemVerilog sequencer runs it all. Supply 1.62 to 1.98 V, 0 to 70 C. Blocks an
 
 - **Normal.** The control loop holds E; the integrator integrates Iw for a whole clock period on
   the online bank while the other bank is reset; the PGA presents the CDS difference of the
-  bank's plates while CLK is high. Two samples are discarded after reset or any change of range,
-  gain or mode.
+  bank's plates while CLK is high. Two samples are discarded after reset; after a change of
+  range, gain or mode three are: the sample read at the changing edge and the next two.
 - **Over range.** The sequencer puts the 50 pF set online on the low ranges for 8 periods after
   the last over-range and flags the samples (OVRF). The clocked comparator that raises OVR
   (cells/ovr_comp.spice: OUTP - OUTN against 1.2 (VREFH - VREFL) at CLK's rising edge, a window
   of about 0.35 to 0.95 V on OUTP) is built and characterised on its own (bench ovrcomp), but is
   not yet wired into the macro: in this tree the sequencer's OVR input is held low, so an
   over-range is neither flagged nor caught (signoff/pending, ovr-wiring).
-- **Park (reset, or the clock stopped).** Bank A is online with its plates shorted: the
-  integrator is a follower and holds WE; the control loop stays closed.
+- **Park (RST_N low).** Bank A is online with its plates shorted: the integrator is a follower
+  and holds WE; the control loop stays closed. Only RST_N low parks the macro: the sequencer and
+  phasegen change levels on clock edges, so with RST_N high a stopped clock leaves the bank that
+  was online at the stop integrating Iw until it rails, and WE is not held. To stop the clock,
+  hold RST_N low first.
 - **Production test (TEST = 1).** Bias from an internal poly resistor off VREFH, control
   amplifier and RE buffer off, CE high-Z, WE open: only digital pins and VREFL, VREFH. With INJ,
   the injector moves Ctest (1 pF MIM) between VREFH and VREFL into WE once a period:
@@ -83,19 +86,29 @@ about 3 us after CLK falls, so the clock there is at most about 100 kHz. Full or
   park's level of WE to the running one, and the double-layer capacitance Cdl carries that move
   into the first windows. With the bench cell (Cdl 200 pF, Rct 1 MOhm) at +-10 uA the gain is
   within 0.1 % of its settled value from the tenth valid window on (the window that ends 15 us
-  after the first clock edge): the tenth window read -2.130 / -2.361 / -1.830 % against the
-  22nd's -2.162 / -2.447 / -1.855 % at tt / ss_cold / ff_hot; the second window read 1.06 to 1.45 %
-  high (chain10u, a 22-window variant of the deck, signoff sim of each corner, int_core extracted,
-  the other blocks schematic). The charge of that move scales with Cdl: a 1 nF electrode needs
+  after the first clock edge): the tenth valid window read -2.130 / -2.361 / -1.830 % against
+  the 22nd's -2.162 / -2.447 / -1.855 % at tt / ss_cold / ff_hot; the second valid window
+  (DVALID's second fall) read 1.06 to 1.45 % high, and the first valid sample after reset reads
+  below the settled gain, outside the 3 % gain limit at ss_cold (chain10u, a 22-window variant
+  of the deck, signoff sim of each corner, int_core extracted, the other blocks schematic). The charge of that move scales with Cdl: a 1 nF electrode needs
   ln 5, about 1.6 more low-pass time constants (3.4 us each), some four more windows, to the
   same residue (an estimate from the exponential, not a run).
-- **After reset, 100 nA and 1 nA ranges; after a range change; the tail after a current step on
-  10 uA.** Not measured on this circuit yet. The 100 nA range's low-pass is 4.6 kHz (34 us): the
-  benches read that range's gain three or more windows after a step (chain100n), which earlier
-  runs showed settled within 0.2 % on x2; the step rows hold the second window after a step on
-  100 nA and 1 nA within 1 % (table below).
-- **Clock stopped.** The park holds WE with the integrator as a follower; its common-mode
-  feedback node has a DC path (a 1.21 MOhm bleed that the keeper overdrives), so the parked
+- **After reset, 100 nA range.** The first valid samples after reset read high: at ff_hot, at
+  +-50 nA through the bench cell, the first one outside 3 % of equation (1), and the reads still
+  moved by tenths of a per cent ten windows on (a variant of a whole-chain deck that read every
+  window after reset, with the WE-sense switches' p-well still on VSS; not rerun). The range's
+  low-pass is 4.6 kHz (34 us): the
+  benches read its gain three or more windows after a step (chain100n).
+- **After a current step, 100 nA and 1 nA ranges.** The step rows hold the second window after a
+  step within 1 % of the settled step (table below). On 1 nA, -0.4 to +0.4 nA with the bench
+  cell and a baseline found at Iw = 0 and held: the first window after the step read -0.88 /
+  -0.74 / -1.09 % of the settled step, the second +0.00 / -0.01 / +0.02 %, and the settled
+  reading -0.20 / -0.20 / -0.27 % against equation (1) (tt / ss_cold / ff_hot; step, signoff sim
+  of each corner, int_core extracted, the other blocks schematic, 2026-12-25).
+- **After reset on 1 nA, after a range change; the tail after a current step on 10 uA.** Not
+  measured on this circuit yet.
+- **Clock stopped with RST_N low (the park).** The integrator holds WE as a follower; its
+  common-mode feedback node has a DC path (a 1.21 MOhm bleed that the keeper overdrives), so the parked
   state is the one a DC operating point finds: a transient from power-up of the worst pstat
   sample agreed with it within 3 uV on WE, RE and the integrator's outputs (signoff sim deck,
   tt, outside CI).
@@ -106,6 +119,16 @@ The table below is written by `make results RUN="..."` (tools/results_table.py) 
 `signoff run` of signoff/fathomreadout.toml; each figure is marked with where it comes from.
 Rows that are not met stand in `signoff/pending` with their reasons. Stretch rows are printed
 and gate nothing.
+
+we_leakage is the input current that the chain reads with WE open in one 1 ms window at 1 kHz
+(the leak bench, default integration tolerances): the DC current into WE plus the charge that
+the switches move into WE each window, which the table does not separate. The reading moves
+with the solver's tolerances: at ff_hot with reltol 1e-4 it read 16.96 pA at 1 kHz and 19.88 pA
+with a 500 Hz clock (2 ms windows); with the WE-sense pair out on 1 nA (the circuit before) it
+had read 22.98 and 21.31 pA the same way, over 20 pA at 1 kHz (variants of the leak deck,
+signoff sims, int_core extracted, the other blocks schematic, 2026-12-25). In a quiet stretch
+of a window the bank takes 17 to 20 pA at ff_hot (the slope of OUTP between the edges, in a
+default-tolerance run of the deck with a widened .save).
 
 <!-- results table: generated by tools/results_table.py -->
 Run: CI run (.ci/run) of commit 1221952 on a clean clone, 2026-12-24, green. Figures as signoff printed them (values.csv); status as signoff judged
