@@ -248,17 +248,24 @@ def test_bench_test_eq1_catches_factor_two_and_swapped_copies():
     assert dict(rm.bench_test(v))["ext_eq1_pct"] == pytest.approx(-200.0, abs=1e-9)
 
 
+def _set_or_drop(v, key, value):
+    """The log v with sample key set to value, or left out where value is None."""
+    if value is None:
+        del v[key]
+    else:
+        v[key] = value
+    return v
+
+
 def test_bench_test_eq1_only_with_every_capacitor():
-    v = _test_log()
-    assert "ext_eq1_pct" not in dict(rm.bench_test(v))   # a deck without its capacitors
-    for key, value in (("cin", None), ("cf", None), ("cint", "x"), ("cf", "0"), ("cin", "-2e-12")):
-        v = _eq1_log(0.0, 0.0)
-        if value is None:
-            del v[key]
-        else:
-            v[key] = value
-        with pytest.raises(rm.MeasError):
-            rm.bench_test(v)
+    assert "ext_eq1_pct" not in dict(rm.bench_test(_test_log()))   # a deck without its capacitors
+
+
+@pytest.mark.parametrize("key,value", [
+    ("cin", None), ("cf", None), ("cint", "x"), ("cf", "0"), ("cin", "-2e-12")])
+def test_bench_test_eq1_fails_on_missing_or_garbled_capacitor(key, value):
+    with pytest.raises(rm.MeasError):
+        rm.bench_test(_set_or_drop(_eq1_log(0.0, 0.0), key, value))
 
 
 @pytest.mark.parametrize("key,value", [
@@ -266,13 +273,8 @@ def test_bench_test_eq1_only_with_every_capacitor():
     ("v_test_5", "0.1x"), ("inj_2", "on"), ("inj_2", "2"), ("n_read", "7.5"), ("n_read", "1"),
     ("n_read", "9"), ("ctest", "0"), ("dv_ref", "-0.5"), ("dv_ref", "nan"), ("fs", "inf")])
 def test_bench_test_fails_on_missing_or_garbled(key, value):
-    v = _test_log()
-    if value is None:
-        del v[key]
-    else:
-        v[key] = value
     with pytest.raises(rm.MeasError):
-        rm.bench_test(v)
+        rm.bench_test(_set_or_drop(_test_log(), key, value))
 
 
 def test_bench_test_fails_on_unbalanced_log():
