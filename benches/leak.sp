@@ -3,11 +3,12 @@ leak: working-electrode leakage, WE open, 1 nA range
 * working-electrode side is left unconnected, so nothing but the macro's own leakage and
 * switch charge reaches WE. RANGE = 2, x2. 1 kHz clock from a 50 ohm source with 2 ns edges
 * from 50 us (e_k = 50 us + k ms).
-* The figure is the input current that the chain reports in one window: the PGA output at the
-* first valid sample (DVALID fall 1, window [e2, e3]), referred to the input by equation (1)
-* with the corner's capacitors. It is the DC current into WE plus the charge that the switches
-* move into WE in that window (q*fs), under the default integration tolerances; single-window
-* reads scatter with the tolerances (doc/datasheet.md, Results).
+* The figure is the input current that the chain reports with WE open: the PGA output at a
+* valid sample (DVALID's fall), referred to the input by equation (1) with the corner's
+* capacitors, which holds the DC current into WE and the charge that the switches move into WE
+* each window (q*fs). The row reads windows [e3, e4] and [e4, e5] (DVALID falls 2 and 3, one on
+* each bank) and takes the larger; the first valid window, [e2, e3], reads several pA lower
+* than the windows after it (printed as leak_first_pa; doc/failures.md, "WE leakage").
 * KLU: the sparse solver for a deck of thousands of devices (about twice as fast here); only
 * the solver changes, no tolerance
 .param gainbits = 0

@@ -12,6 +12,13 @@
 * parked at VCMR when R1N is low (no charge dumped when the range changes).
 * Switches on the OUTP-level nodes (0.40 to 0.90 V) are transmission gates of lvt devices: at ss_cold
 * and 1.62 V a regular PMOS is off at 0.9 V (measured 3.3 kOhm for a 50/100 um gate).
+* The NMOS on a bank's top plate (xmk1, xmst, xmrt, xmtn) and xmsp on C46's top sit in an isolated
+* p-well (deep n-well) tied to VREFR, which sits within mV of INN on the low ranges: the online
+* bank's top plate is INN, and with the p-well on VSS each drain junction there leaked 0.5 to
+* 1.5 pA at 70 C on the fast corner (0.4 V reverse, a DC run of each device; xmst's 40 um 4.7 pA),
+* about 9 pA of the 18 pA DC current into WE (leak variants at 1 kHz and 500 Hz, ff_hot; 9.3 pA
+* with the p-well on VREFR). The p-well's own junction to the deep n-well loads VREFR, a driven
+* node.
 
 .subckt int_banks OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS
 xa TA OUTP TP TN VCMR VREFR ONA RSTA TAPA R10U R10UB VDD VSS int_banks_bank  ; bank A
@@ -45,7 +52,7 @@ xirs RSTB RSTE VDD VSS int_banks_inv
 * park short, a T-switch: TX-M and M-BX on PK; M held on VREFR otherwise, so the device on the
 * top plate (INN while online) sees only a few mV when off and leaks nothing into the sum. It
 * carries Iw (up to 10 uA) in the park: about 1 kOhm each half, 20 mV of drop, harmless there.
-xmk1 TX PK M VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; top half (plate near 0.40 V: NMOS)
+xmk1 TX PK M VREFR sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; top half (plate near 0.40 V: NMOS); p-well on VREFR
 xmk2 M BX PK PKB VDD VSS int_banks_tgl wn=2 wp=4  ; bottom half (0.4 to 0.9 V: lvt gate)
 xmk3 M PKB VREFR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mid node to VREFR when open
 xc4_0 TX BX sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; C4: 1 pF unit
@@ -107,16 +114,16 @@ xpark DX VCMR R10UB R10U VDD VSS int_banks_tg wn=2 wp=4  ; low ranges: C46 botto
 * C46*(V(INN)-VREFR) from the measured C4 every window, and V(INN) at a window's end follows Iw
 * while the slow low-range loop settles: gain errors of 10 to 30 % on 100 nA). Both ends sit at
 * about 0.40 V: NMOS. W = 40: about 40 Ohm in series with C46 on the 10 uA range (0.1 %).
-xmst TX46 R10U TX VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; C46 top to the bank top (10 uA range)
-xmsp TX46 R10UB VREFR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; C46 top parked on VREFR (low ranges); off, its far side is INN within mV
+xmst TX46 R10U TX VREFR sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; C46 top to the bank top (10 uA range)
+xmsp TX46 R10UB VREFR VREFR sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; C46 top parked on VREFR (low ranges); off, its far side is INN within mV
 * bank to OUTP: carries Iw, outside the Kelvin sample; 20/40 lvt about 100 Ohm (50 pF settles in ns)
 xon BX OUTP ON ONB VDD VSS int_banks_tgl wn=20 wp=40
 * reset: returns up to 12.5 pC; (100 + 150) Ohm x 50 pF = 12 ns, settled in a few hundred ns
-xmrt TX RSTE VREFR VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; top reset to VREFR (about 0.40 V: NMOS; off at Vgs = -0.4 V, sits on INN)
+xmrt TX RSTE VREFR VREFR sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; top reset to VREFR (about 0.40 V: NMOS; off at Vgs = -0.4 V, sits on INN)
 xrb BX VCMR RSTE RSTB VDD VSS int_banks_tgl wn=10 wp=20  ; bottom reset to VCMR (bottom at 0.4 to 0.9 V)
 * Kelvin taps: only the PGA's sampling charge (Cin up to 16 pF) in half a period
 xtp BX TP TAP TAPB VDD VSS int_banks_tgl wn=2 wp=4  ; P tap on the bottom plate
-xmtn TX TAP TN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; N tap on the top plate (about 0.40 V: NMOS)
+xmtn TX TAP TN VREFR sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; N tap on the top plate (about 0.40 V: NMOS)
 CwBX BX VSS 100f  ; estimated wire load (bottom plate routing)
 .ends int_banks_bank
 

@@ -305,8 +305,14 @@ In the design: the VREFR buffer's own offset is now small (systematic 0.03 mV, s
 over 30 samples at tt, bias_tb); the integrator's input offset stays in the difference. The x8
 and x16 sections of the N side no longer tap (4 pF tapped at x8 and x16 instead of 8 and 16).
 benches/leak16.sp runs the leakage bench at x16 over 6 mismatch samples at ff_hot (row leak16).
-Result: up to 34 pA over 6 samples at ff_hot with 4 pF tapped (signoff sim; 9.7 to 128 pA with all 16 pF tapped, CI-tree run of the merged layout). The auto-zero of VREFR against INN is not built. Status: open, listed in
-``signoff/pending`` (leak16).
+Result: 4.9 to 20.7 pA over 6 samples at ff_hot with 4 pF tapped, windows 2 and 3 (signoff
+sim; 9.7 to 128 pA with all 16 pF tapped, first valid window, CI-tree run of the merged layout).
+The auto-zero of VREFR against INN is not built. Status: open, listed in ``signoff/pending``
+(leak16).
+
+The leak row read the first valid window (17.96 pA), 4 pA under later windows (22 pA, 1 kHz,
+ff_hot). Fix: the bank's top-plate switches in p-wells on VREFR; leak and leak16 read windows 2
+and 3.
 
 3. DVALID marked the moment the PGA output is about to be destroyed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

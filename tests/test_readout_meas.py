@@ -413,13 +413,40 @@ def test_pstat_worst_sample_both_orders():
         rm.bench_pstat({"n_err": "2", "err_1": "0.001"})
 
 
-def test_leak_prints_magnitude():
-    g = rm.ideal_gain(1e3, 4e-12, 2e-12, 1e-12)
-    v = {"fs_1n": "1e3", "cint_1n": "4e-12", "cin_1n": "2e-12", "cf_1n": "1e-12",
-         "v_open": str(-g * 7e-12)}
-    figs = dict(rm.bench_leak(v))
+def leak_values(i_first, i2, i3):
+    g = rm.ideal_gain(1e3, 4e-12, 2e-12, 1e-12)      # 5e8 V/A
+    return {"fs_1n": "1e3", "cint_1n": "4e-12", "cin_1n": "2e-12", "cf_1n": "1e-12",
+            "v_first": str(g * i_first), "v_w2": str(g * i2), "v_w3": str(g * i3)}
+
+
+def test_leak_prints_magnitude_of_the_worse_window():
+    figs = dict(rm.bench_leak(leak_values(3e-12, -7e-12, -6e-12)))
     assert figs["leak_pa"] == pytest.approx(7.0)
     assert figs["leak_signed_pa"] == pytest.approx(-7.0)
+    assert figs["leak_first_pa"] == pytest.approx(3.0)
+
+
+def test_leak_worse_window_both_orders():
+    # the larger magnitude wins whichever window holds it, and keeps its sign
+    figs = dict(rm.bench_leak(leak_values(0.0, 4e-12, -9e-12)))
+    assert figs["leak_signed_pa"] == pytest.approx(-9.0)
+    figs = dict(rm.bench_leak(leak_values(0.0, 9e-12, -4e-12)))
+    assert figs["leak_signed_pa"] == pytest.approx(9.0)
+    # the first valid window is not the row's figure, however large
+    figs = dict(rm.bench_leak(leak_values(50e-12, 2e-12, 1e-12)))
+    assert figs["leak_pa"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("name", ["v_first", "v_w2", "v_w3", "cint_1n"])
+def test_leak_missing_or_garbled_sample_fails(name):
+    v = leak_values(1e-12, 2e-12, 3e-12)
+    del v[name]
+    with pytest.raises(rm.MeasError):
+        rm.bench_leak(v)
+    v = leak_values(1e-12, 2e-12, 3e-12)
+    v[name] = "nan"
+    with pytest.raises(rm.MeasError):
+        rm.bench_leak(v)
 
 
 def test_cli_fails_on_garbled_log(tmp_path):

@@ -284,9 +284,16 @@ def bench_test(v):
 
 
 def bench_leak(v):
-    fs, cint, cin, cf, v0 = need(v, "fs_1n", "cint_1n", "cin_1n", "cf_1n", "v_open")
-    i = input_current(v0, ideal_gain(fs, cint, cin, cf))
-    return [("leak_signed_pa", i * 1e12), ("leak_pa", abs(i) * 1e12)]
+    """leak, leak16: the input current that the chain reports with WE open, in the two windows
+    after the first valid one (one on each bank); the row's figure is the larger in magnitude,
+    with its sign. The first valid window's reading is printed beside it (leak_first_pa)."""
+    fs, cint, cin, cf, v1, v2, v3 = need(v, "fs_1n", "cint_1n", "cin_1n", "cf_1n",
+                                         "v_first", "v_w2", "v_w3")
+    g = ideal_gain(fs, cint, cin, cf)
+    i2, i3 = input_current(v2, g), input_current(v3, g)
+    worst = i2 if abs(i2) >= abs(i3) else i3
+    return [("leak_signed_pa", worst * 1e12), ("leak_pa", abs(worst) * 1e12),
+            ("leak_first_pa", input_current(v1, g) * 1e12)]
 
 
 def step_errors(v_before, v_first, v_second, v_late, v_late_prev, i_before, i_after, g_ideal):

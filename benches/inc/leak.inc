@@ -28,14 +28,19 @@ XDUT WE RE CE VSET VREFL VREFH IBIAS VOUTP VOUTN CLK RST_N RANGE1 RANGE0 GAIN1 G
 + DVALID OVRF VDD 0 fathomreadout
 .save v(cinu_n) v(VDD) v(VOUTP) v(VOUTN) v(DVALID) v(WE) v(xdut.xro.outp) i(VCU)
 .control
-tran 10n 3.56m 0 2u
+* windows [e2, e3], [e3, e4] and [e4, e5]: the first valid sample (DVALID fall 1) and the next
+* two, one on each bank; the row reads the two after the first
+tran 10n 5.56m 0 2u
 let vsup = vecmax(v(VDD))
 let h = vsup/2
 let vout = v(VOUTP) - v(VOUTN)
 meas tran icu avg i(VCU) from=300n to=1000n
-meas tran vopen find vout when v(DVALID)=$&h fall=1
+meas tran vw1 find vout when v(DVALID)=$&h fall=1
+meas tran vw2 find vout when v(DVALID)=$&h fall=2
+meas tran vw3 find vout when v(DVALID)=$&h fall=3
 meas tran t1 when v(DVALID)=$&h fall=1
-if (icu < 0 & t1 > 3.5m)
+meas tran t3 when v(DVALID)=$&h fall=3
+if (icu < 0 & t1 > 3.5m & t3 > 5.5m)
   let cu = -icu/1e6
   let c4 = 4*cu
   let cinx = v(cinu_n)[0]*cu
@@ -43,7 +48,9 @@ if (icu < 0 & t1 > 3.5m)
   echo "cint_1n = $&c4"
   echo "cin_1n = $&cinx"
   echo "cf_1n = $&cu"
-  echo "v_open = $&vopen"
+  echo "v_first = $&vw1"
+  echo "v_w2 = $&vw2"
+  echo "v_w3 = $&vw3"
 else
   echo "leak: a sample was not found"
 end

@@ -25,7 +25,7 @@ comment "estimated wire load"; they go once the block is drawn.
 |---|---|---|
 | bias | `IBIAS TEST VREFL VREFH VCM VCMR VREFR IB_INT IB_PGA IB_CTRL IB_REBUF VDD VSS` | IBIAS: the bench sources 2 uA into the pin. TEST high: master current from a poly resistor off VREFH. VCM: poly divider VREFL..VREFH, MIM-decoupled, feeds CMFBs and the buffers only. VCMR, VREFR: class-AB buffers of VCM and VREFL (about 35 uA each) that carry the bank reset charge (R1). IB_*: 2 uA each, sourced out |
 | int_core | `INP INN OUTP OUTN TA TB TI VCM VCMR IB ONA ONB ITN CMA CMB VDD VSS` | FD folded-cascode OTA, PMOS inputs about 1000 um2 each, SC-CMFB refreshed from VCMR on CMA (the top wires phasegen's CMAI) and shared on CMB (CMBI) (R13), CM keeper against VCM (R12, R16), a bleed of 1.21 MOhm (tt) from the CMFB node to VBN that the keeper overdrives (the park's DC path, R25, R32); switches on INN: TA-INN (ONA), TB-INN (ONB), TI-INN (ITN) |
-| int_banks | `OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS` | OUTP and OUTN preset to VCMR on PRE (R10); per bank X: C4 (4 pF) TX-BX always, C46 (46 pF) TX to a bottom node switched to BX (R10U) or to VCMR (else); BX-OUTP (ONX); reset TX-VREFR and BX-VCMR (RSTX); Kelvin taps BX-TP and TX-TN (TAPX); band-limit load on OUTP and OUTN (R1N) |
+| int_banks | `OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS` | OUTP and OUTN preset to VCMR on PRE (R10); per bank X: C4 (4 pF) TX-BX always, C46 (46 pF) TX to a bottom node switched to BX (R10U) or to VCMR (else); BX-OUTP (ONX); reset TX-VREFR and BX-VCMR (RSTX); Kelvin taps BX-TP and TX-TN (TAPX); band-limit load on OUTP and OUTN (R1N). The NMOS on a bank's top plate (INN while online) sit in an isolated p-well on VREFR, so their junctions see only mV and leak almost nothing into WE |
 | injector | `TI VREFR VREFH VREFL IR IBH IBL VDD VSS` | Ctest 1 pF MIM from TI to the bottom node; TI-VREFR (IR), bottom-VREFH (IBH), bottom-VREFL (IBL) |
 | pga_ota | `INP INN OUTP OUTN VCM VCMR IB CMA CMB VDD VSS` | FD folded cascode, same topology as the integrator OTA, SC-CMFB refreshed from VCMR, CM keeper against VCM |
 | pga_sc | `TP TN XP XN OUTP OUTN VCMR VREFR AZ REF GB1 GB2 GB3 VDD VSS` | XP/XN: the PGA OTA's inputs INP/INN; OUTP/OUTN: its outputs. P side: Cin from TP to XP, Cf from OUTN to XP; N side: Cin from TN to XN, Cf from OUTP to XN. Cu = 1 pF, Cf = Cu. Cin = 2 Cu fixed + 2 Cu (GB1) + 4 Cu (GB2) + 8 Cu (GB3): x2, x4, x8, x16. AZ: XP-OUTN and XN-OUTP shorted (auto-zero). REF: TP to VCMR, TN to VREFR (phi2). An unselected Cin section keeps its bottom plate on its reference in both phases and its top plate leaves XP/XN for VCMR (otherwise its 14 pF would stay on the summing node and cut the feedback factor at x2 from about 0.29 to 1/17) |
