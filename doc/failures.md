@@ -600,3 +600,6 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   left is int_core's (drawn, p-well on VSS): the INN sides of the two bank switches and their
   dummies, 6.8 pA by the same DC runs, and the online bank switch's top side, 1.5 pA. leak16 (x16,
   6 mismatch samples, ff_hot, windows 2 and 3): 4.9 to 20.7 pA, 1 sample over 20 pA (signoff sim).
+  The cost: chain3 at tt reads 100 nA -1.85 % against -1.69 % with the p-well on VSS, 10 uA -1.65
+  against -1.63 %, 1 nA -0.14 % in both (signoff sims of the two trees, 2026-12-25); cause not
+  examined.
