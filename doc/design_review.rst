@@ -310,9 +310,9 @@ sim; 9.7 to 128 pA with all 16 pF tapped, first valid window, CI-tree run of the
 The auto-zero of VREFR against INN is not built. Status: open, listed in ``signoff/pending``
 (leak16).
 
-The leak row read the first valid window (17.96 pA), 4 pA under later windows (22 pA, 1 kHz,
-ff_hot). Fix: the bank's top-plate switches in p-wells on VREFR; leak and leak16 read windows 2
-and 3.
+The leak row (CI run of 4ba7029) read the first valid window, 17.96 pA, 4 pA under later windows
+(22 pA, signoff sims, ext+sch, ff_hot). Fix: top-plate switches in p-wells on VREFR; leak and
+leak16 read windows 2 and 3.
 
 3. DVALID marked the moment the PGA output is about to be destroyed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -586,11 +586,12 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
 
 - **The leak bench read the first valid window, about 4 pA under the windows after it.** leak,
   ff_hot, 1 kHz, x2 (variants of the deck run to DVALID fall 6; signoff sims on the tree of
-  5d659e2): the first valid window read 17.96 pA, the row's figure and a row met, and the five
-  after it 21.85 to 22.06 pA (16.96 and 21.79 to 21.91 pA at reltol 1e-4), over 20 pA; at 500 Hz
-  19.80 and then 19.90 to 20.06 pA. From the two clocks, windows 2 to 6: 18.0 pA of DC current
-  into WE and 4.0 fC a window from the switches. Fix (bench): leak and leak16 read the two
-  windows after the first valid one, one on each bank, and give the larger.
+  5d659e2, int_core extracted, the other blocks schematic): the first valid window read 17.96 pA,
+  the row's figure and a row met, and the five after it 21.85 to 22.06 pA (16.96 and 21.79 to
+  21.91 pA at reltol 1e-4), over 20 pA; at 500 Hz 19.80 and then 19.90 to 20.06 pA. From the two
+  clocks, windows 2 to 6: 18.0 pA of DC current into WE and 4.0 fC a window from the switches. Fix
+  (bench): leak and leak16 read the two windows after the first valid one, one on each bank, and
+  give the larger.
 - **The bank's top-plate switches leaked into WE.** The online bank's top plate is INN, and the
   NMOS on it had their p-well on VSS, 0.4 V across each drain junction: xmst (40 um) 4.68 pA, xmrt
   (10 um) 1.49 pA, xmk1 and xmtn (2 um) 0.64 pA each (a DC run of each device at ff, 70 C). Fix:
@@ -599,7 +600,7 @@ Each entry: what failed, where it was seen (bench and corner, schematic), the ca
   (12.97 to 13.09 pA at 1 kHz with reltol 1e-4), 9.3 pA DC and 3.9 fC a window. Most of what is
   left is int_core's (drawn, p-well on VSS): the INN sides of the two bank switches and their
   dummies, 6.8 pA by the same DC runs, and the online bank switch's top side, 1.5 pA. leak16 (x16,
-  6 mismatch samples, ff_hot, windows 2 and 3): 4.9 to 20.7 pA, 1 sample over 20 pA (signoff sim).
-  The cost: chain3 at tt reads 100 nA -1.85 % against -1.69 % with the p-well on VSS, 10 uA -1.65
-  against -1.63 %, 1 nA -0.14 % in both (signoff sims of the two trees, 2026-12-25); cause not
-  examined.
+  6 mismatch samples, ff_hot, windows 2 and 3): 4.9 to 20.7 pA, 1 sample over 20 pA (signoff sim,
+  CI run of 7c53138). The cost: chain3 at tt reads 100 nA -1.85 % against -1.69 % with the p-well
+  on VSS, 10 uA -1.65 against -1.63 %, 1 nA -0.14 % in both (signoff sims of the two trees,
+  int_core extracted, the other blocks schematic, 2026-12-25); cause not examined.
