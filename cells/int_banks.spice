@@ -14,10 +14,10 @@
 * and 1.62 V a regular PMOS is off at 0.9 V (measured 3.3 kOhm for a 50/100 um gate).
 * The NMOS on a bank's top plate (xmk1, xmst, xmrt, xmtn) and xmsp on C46's top sit in an isolated
 * p-well (deep n-well) tied to VREFR, which sits within mV of INN on the low ranges: the online
-* bank's top plate is INN, and with the p-well on VSS each drain junction there leaked 0.5 to
-* 1.5 pA at 70 C on the fast corner (0.4 V reverse, a DC run of each device; xmst's 40 um 4.7 pA),
-* about 9 pA of the 18 pA DC current into WE (leak variants at 1 kHz and 500 Hz, ff_hot; 9.3 pA
-* with the p-well on VREFR). The p-well's own junction to the deep n-well loads VREFR, a driven
+* bank's top plate is INN, and with the p-well on VSS each drain junction there leaked 0.64 pA
+* (xmk1, xmtn) to 4.7 pA (xmst) at 70 C on the fast corner (0.4 V reverse, a DC run of each
+* device), about 9 pA of the 18 pA DC current into WE (leak variants at 1 kHz and 500 Hz, ff_hot,
+* signoff sims, int_core extracted; 9.3 pA with the p-well on VREFR). The p-well's own junction to the deep n-well loads VREFR, a driven
 * node.
 
 .subckt int_banks OUTP OUTN TA TB TP TN VCMR VREFR ONA ONB RSTA RSTB TAPA TAPB PRE R10U R1N VDD VSS
